@@ -1,0 +1,58 @@
+runreso first integrator settling after an opposite decision
+.include $ROOT/bench/refs.spice
+
+.param period={1/fclk} edge=0.2n
+* cycle k starts at tclk0 + k period, p2 is its second half, test taps move 3 ns into p2
+.param trst={tclk0+7.5*period+3n}
+.param ta={tclk0+7.5*period+3n} tb={tclk0+8.5*period+3n} tc={tclk0+9.5*period+3n} td={tclk0+10.5*period+3n}
+.param tstop={tclk0+12*period}
+
+* bench
+xsup vdd supply
+xref vcm vrefp vrefn vcmi refs
+xib ibias vdd ibias
+xck clk vdd clock
+xin vinp vinn sine amp=0
+
+* the bench plays the test logic: x = +FS, -FS, +FS in cycles 8, 9 and 10 after the reset
+vrst rst_s 0 pwl(0 {vdd} {trst} {vdd} {trst+edge} 0)
+ven tmen_s 0 {vdd}
+vt0 tp0_s 0 pwl(0 {vdd} {tb} {vdd} {tb+edge} 0 {tc} 0 {tc+edge} {vdd})
+vt1 tp1_s 0 pwl(0 {vdd} {tb} {vdd} {tb+edge} 0 {tc} 0 {tc+edge} {vdd})
+vt2 tp2_s 0 pwl(0 0 {ta} 0 {ta+edge} {vdd} {tb} {vdd} {tb+edge} 0 {tc} 0 {tc+edge} {vdd})
+vt3 tp3_s 0 pwl(0 0 {ta} 0 {ta+edge} {vdd} {tb} {vdd} {tb+edge} 0 {tc} 0 {tc+edge} {vdd})
+rrst rst_s rst 100
+ren tmen_s tmen 100
+rt0 tp0_s tp0 100
+rt1 tp1_s tp1 100
+rt2 tp2_s tp2 100
+rt3 tp3_s tp3 100
+
+* the modulator's blocks, wired as in the top level
+xbias ibias vbp vbpc vbn vbnc vdd 0 bias
+xclk clk p1 p1b p1d p1db p2 p2b p2d p2db lat rs vdd 0 clkgen
+xint1 vinp vinn vrefp vrefn vcmi v2p v2n g1p g1n v1p v1n yp yn tmen tp0 tp1 tp2 tp3 rst
++ p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int1
+xota1 g1n g1p v1p v1n vcm vbp vbpc vbn vbnc p1 p1b p2 p2b vdd 0 ota1
+xint2 v1p v1n vcmi g2p g2n v2p v2n rst p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int2
+xota2 g2n g2p v2p v2n vcm vbp vbpc vbn vbnc p1 p1b p2 p2b vdd 0 ota2
+xsum vinp vinn v1p v1n v2p v2n vcmi tmen qp qn rs p1 p1b p1d p1db vdd 0 ffsum
+xq qp qn vrefp vrefn lat yp yn dp dn vdd 0 quant
+
+.save v(v1p) v(v1n) v(p2) v(p1) v(yp) v(yn) v(clk)
+.tran 10p {tstop} 0 50p
+
+.control
+run
+let v1 = v(v1p)-v(v1n)
+let p1 = v(p1)
+let p2 = v(p2)
+let yp = v(yp)
+let yn = v(yn)
+let clk = v(clk)
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+wrdata settle.txt clk p1 p2 v1 yp yn
+.endc
+.end

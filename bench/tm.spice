@@ -1,0 +1,54 @@
+runreso test mode, three reference fractions in turn
+.include $ROOT/bench/refs.spice
+.include $ROOT/cir/dsm.spice
+
+.param period={1/fclk} edge=0.2n
+.param trst=300n tfirst=400n span={160*period} high={154*period} tswitch={157*period}
+.param tstop={tfirst+320*period+152*period}
+
+* bench
+xsup vdd supply
+xref vcm vrefp vrefn vcmi refs
+xib ibias vdd ibias
+xck clk vdd clock
+xin vinp vinn sine amp=0
+
+* tester pins behind 100 ohm, tm_sel moves only while tm_en is low
+vrst rst_s 0 pwl(0 0 {trst} 0 {trst+edge} {vdd})
+ven en_s 0 pwl(0 0 {tfirst} 0 {tfirst+edge} {vdd} {tfirst+high} {vdd} {tfirst+high+edge} 0
++ {tfirst+span} 0 {tfirst+span+edge} {vdd} {tfirst+span+high} {vdd} {tfirst+span+high+edge} 0
++ {tfirst+2*span} 0 {tfirst+2*span+edge} {vdd})
+vs1 sel1_s 0 pwl(0 0 {tfirst+span+tswitch} 0 {tfirst+span+tswitch+edge} {vdd})
+vs0 sel0_s 0 pwl(0 0 {tfirst+tswitch} 0 {tfirst+tswitch+edge} {vdd}
++ {tfirst+span+tswitch} {vdd} {tfirst+span+tswitch+edge} 0)
+rrst rst_s rst_n 100
+ren en_s tm_en 100
+rs1 sel1_s tm_sel1 100
+rs0 sel0_s tm_sel0 100
+
+xdsm vinp vinn vcm vrefp vrefn vcmi ibias clk rst_n tm_en tm_sel1 tm_sel0 dp dn done pass fail vdd 0 dsm
+cdone done 0 50f
+cpass pass 0 50f
+cfail fail 0 50f
+
+.save v(clk) v(dp) v(dn) v(tm_en) v(tm_sel1) v(tm_sel0) v(xdsm.rst) v(done) v(pass) v(fail)
+.tran 0.25n {tstop} 0 1n
+
+.control
+run
+linearize v(clk) v(dp) v(dn) v(tm_en) v(tm_sel1) v(tm_sel0) v(xdsm.rst) v(done) v(pass)
+let clk = v(clk)
+let dp = v(dp)
+let dn = v(dn)
+let tm_en = v(tm_en)
+let tm_sel1 = v(tm_sel1)
+let tm_sel0 = v(tm_sel0)
+let int_rst = v(xdsm.rst)
+let done = v(done)
+let passed = v(pass)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata tm.txt clk dp dn tm_en tm_sel1 tm_sel0 int_rst done passed
+.endc
+.end

@@ -1,0 +1,78 @@
+import numpy as np
+
+from meas import record
+
+RESET_CYCLES = 4
+WAIT_CYCLES = 12
+SUM_CYCLES = 128
+FRACTIONS = {(0, 0): 0.0, (0, 1): 0.5, (1, 0): -0.5}
+
+
+def symbol_sum(edges, dp, dn, release_time):
+    """Sum of dp - dn over the logic's window, counted from the edge that released int_rst."""
+    edges = np.asarray(edges)
+    released = np.nonzero(edges <= release_time)[0]
+    if len(released) == 0:
+        raise record.RecordError("int_rst fell before the first clock edge")
+    first = released[-1] + WAIT_CYCLES + 1
+    last = first + SUM_CYCLES
+    if last > len(edges):
+        raise record.RecordError("record ends inside the summing window")
+    return int(np.sum(dp[first:last]) - np.sum(dn[first:last]))
+
+
+def error_pct(total, fraction):
+    return abs(total / SUM_CYCLES - fraction) * 100
+
+
+def analyse(columns, vdd):
+    time = record.column(columns, "time")
+    level = vdd / 2
+    clock = record.column(columns, "clk")
+    edges = record.crossings(time, clock, level, rising=True)
+    # dp and dn are read just before each edge, where the logic takes them
+    before = edges - 0.5e-9
+    dp = record.sample(time, record.column(columns, "dp"), before) > level
+    dn = record.sample(time, record.column(columns, "dn"), before) > level
+    if np.any(dp & dn):
+        raise record.RecordError("dp and dn high together")
+
+    starts = record.crossings(time, record.column(columns, "tm_en"), level, rising=True)
+    releases = record.crossings(time, record.column(columns, "int_rst"), level, rising=False)
+    dones = record.crossings(time, record.column(columns, "done"), level, rising=True)
+    select_high = record.column(columns, "tm_sel1")
+    select_low = record.column(columns, "tm_sel0")
+    passes = record.column(columns, "passed")
+
+    results = []
+    for start in starts:
+        code = (int(record.sample(time, select_high, start) > level),
+                int(record.sample(time, select_low, start) > level))
+        if code not in FRACTIONS:
+            raise record.RecordError(f"test at {start:.3e} s has no valid selection {code}")
+        later = releases[releases > start]
+        if len(later) == 0:
+            raise record.RecordError(f"test at {start:.3e} s never released int_rst")
+        total = symbol_sum(edges, dp, dn, later[0])
+        finished = dones[dones > start]
+        if len(finished) == 0:
+            raise record.RecordError(f"test at {start:.3e} s never raised done")
+        logic_pass = bool(record.sample(time, passes, finished[0] + 2e-9) > level)
+        results.append((FRACTIONS[code], total, logic_pass))
+    if sorted(result[0] for result in results) != sorted(FRACTIONS.values()):
+        raise record.RecordError("the record does not hold exactly the three fractions")
+    return results
+
+
+def main():
+    columns = record.read_wrdata(record.run_folder() / "tm.txt")
+    results = analyse(columns, record.supply())
+    names = {0.0: "zero", 0.5: "plus", -0.5: "minus"}
+    for fraction, total, logic_pass in results:
+        record.emit(f"sum_{names[fraction]}", total)
+    record.emit("err_pct", max(error_pct(total, fraction) for fraction, total, _ in results))
+    record.emit("logic_passes", sum(logic_pass for _, _, logic_pass in results))
+
+
+if __name__ == "__main__":
+    record.main_guard(main)
