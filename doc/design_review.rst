@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any circuit existed. Each finding below is a failing
+case that was worked through by hand or by stepping the loop equations, with the fix taken into the plan and the
+bench or row of this repository that covers it. A second set of cases, read from the plan and the specification
+without simulation, follows in the second table.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The tri-level quantizer overloads with the finite-impulse-response noise transfer function (out-of-band
+       gain 4), so the ideal peak SQNR is near 61.5 dB rather than 65 dB.
+     - serious
+     - The budget starts from the ideal loop. The summer coefficients may place the poles for about 1 dB.
+     - typ prints ``ideal_sndr_db``, the ideal loop on the same input samples, beside ``sndr_db``. The model's
+       amplitude sweep is not built yet (pending).
+   * - Settling sums to 8.3 to 8.9 ns at ss_hot with the planned OTA, and the largest step slews for 2.3 ns.
+     - serious
+     - Settling is budgeted at ss_hot. OTA1 is designed for about 450 MHz into its real load and 70 degrees.
+     - int1_settle at every corner (row int1_settle, stretch row at 6 ns).
+   * - A transmission gate passing 0.55 V reaches 19 kohm at ss, -40 C, 1.08 V, so Cs1 cannot settle at ss_cold.
+     - serious
+     - x goes through bootstrapped NMOS switches, VCMI and VREFN through NMOS and VREFP through PMOS. The DAC's
+       zero level and the test fractions come from four Cs1 units per side, so no switch carries a mid-level
+       voltage into Cs1.
+     - sw_ron prints each switch type's on-resistance at every corner. tm_mean runs at ss_cold. in_track checks
+       the sampled input at every corner.
+   * - The summer reset one non-overlap after the latch clock races a slow decision.
+     - serious
+     - The summer resets on rs, at least 2 ns after lat rises, until p2 ends.
+     - quant_offset runs the summer, the quantizer and the clock generator together.
+   * - The DAC driven from the SR-latched decisions starts each p2 from the previous symbol.
+     - moderate
+     - The quantizer gives return-to-zero yp and yn for the DAC, and latched dp and dn for the logic only.
+     - int1_settle applies y = -1 right after y = +1 and checks both decisions.
+   * - One 1024-sample record at -3 dBFS scatters by 1.6 dB sigma in the ideal loop.
+     - serious
+     - The typ record is fixed (64 warm-up cycles, Hann window, bin 5, phase 0, -3 dBFS) and its row bar is
+       54 dB. The ideal loop's figure of the same record is printed.
+     - typ at tt.
+   * - One inverter after each co-simulation bridge would hold both integrators in reset in normal mode.
+     - moderate
+     - Every bridge output passes through two inverters.
+     - typ prints ``int_rst_max_v`` over the record, tm checks the release of int_rst for every test.
+   * - v2 reaches 0.4 V at -3 dBFS and 0.6 V at -2 dBFS, and the output headroom at 1.08 V is 0.29 V above VCM.
+     - moderate
+     - OTA2 and the summer's v2 path are designed for 0.5 V differential at 1.08 V.
+     - typ prints ``v1_peak_v`` and ``v2_peak_v``. The model's clipping is pending with the model.
+   * - Comparator offsets shrink the dead zone, and thresholds at 0.40 Vref cost 2.7 dB.
+     - moderate
+     - Thresholds at 0.55 a0 Vref, and a design target of 4 mV sigma.
+     - quant_offset prints both thresholds and both offsets, with 30 fixed-seed samples.
+   * - The CPU time of the whole-modulator benches had no margin.
+     - moderate
+     - A 50-cycle run is timed first, and typ gets its own time-out.
+     - seconds per clock cycle in the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A resonator whose Cg delivers no charge passes every row, because typ has 4 dB of margin, tm_mean hardly
+       depends on g, and a model reading Cg from the netlist still computes ideal zeros.
+     - serious
+     - res_ring's f0 and decay get rows of the project at every corner. The model will take g from the measured
+       f0 (pending with the model).
+     - rows res_ring_f0 and res_ring_decay.
+   * - No gated row exercises the signal input at a corner other than tt, so a bootstrap that fails at ss_cold
+       passes every row.
+     - serious
+     - A bench resets both integrators in every p1, so v1 at the end of p2 holds the sampled input, and reads its
+       SNDR over the Nyquist band with a -1 dBFS tone at 1 MHz.
+     - row in_track_sndr at every corner.
+   * - The SNDR row does not say which comparator thresholds the model must survive.
+     - moderate
+     - The model's peak SNDR will be the worst over each threshold at its measured corner mean plus and minus
+       three sigma from quant_offset.
+     - not built yet (the model is pending).
+   * - Changing tm_sel between tests gives a stale pass, or a false fail when a clock edge sees code 11.
+     - moderate
+     - tm_en and tm_sel pass through two-flop synchronisers. A test starts only on the synchronised rise of tm_en,
+       tm_sel is taken there, and done, pass and fail clear while tm_en is low.
+     - tm runs the three fractions in turn, changing tm_sel only while tm_en is low. The cocotb bench is pending.

@@ -1,0 +1,40 @@
+import numpy as np
+
+from meas import record, spectrum
+
+FIRST = 8
+SAMPLES = 144
+TONE_BIN = 3
+B1 = 0.5
+FULL_SCALE = 0.5
+
+
+def analyse(columns, vdd):
+    time = record.column(columns, "time")
+    edges = record.crossings(time, record.column(columns, "clk"), vdd / 2, rising=True)
+    if len(edges) < FIRST + SAMPLES + 1:
+        raise record.RecordError("record ends before the last sample")
+    # v1 at the end of p2 of cycle n holds b1 times the x sampled in its p1
+    ends = edges[FIRST + 1:FIRST + SAMPLES + 1] - 1e-9
+    sampled = record.sample(time, record.column(columns, "v1"), ends) / B1
+    vin = record.column(columns, "vin")
+    sndr = spectrum.sndr_db(sampled, TONE_BIN, SAMPLES // 2 - 1)
+    # gain against the tone at the bench input, both by projection on the tone bin
+    n = np.arange(SAMPLES)
+    basis = np.exp(-2j * np.pi * TONE_BIN * n / SAMPLES)
+    # a coherent tone's bin magnitude does not depend on where in the cycle it is read
+    applied = record.sample(time, vin, edges[FIRST:FIRST + SAMPLES])
+    gain = abs(np.dot(sampled, basis)) / abs(np.dot(applied, basis))
+    return sndr, (gain - 1) * 100, float(np.max(np.abs(sampled))) / FULL_SCALE
+
+
+def main():
+    columns = record.read_wrdata(record.run_folder() / "track.txt")
+    sndr, gain_error, peak = analyse(columns, record.supply())
+    record.emit("sndr_db", sndr)
+    record.emit("gain_err_pct", gain_error)
+    record.emit("peak_fs", peak)
+
+
+if __name__ == "__main__":
+    record.main_guard(main)

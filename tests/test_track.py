@@ -1,0 +1,47 @@
+import numpy as np
+import pytest
+
+from meas import record, track
+
+VDD = 1.2
+PERIOD = 1 / 48e6
+STEP = 0.25e-9
+
+
+def synthetic(gain=1.0, distortion=0.0):
+    cycles = track.FIRST + track.SAMPLES + 3
+    time = np.arange(0, cycles * PERIOD, STEP)
+    frequency = track.TONE_BIN / track.SAMPLES / PERIOD
+    amplitude = 0.445
+    vin = amplitude * np.sin(2 * np.pi * frequency * time)
+    cycle = np.floor(time / PERIOD).astype(int)
+    # v1 in cycle n holds b1 times x of the previous cycle's falling edge
+    held = amplitude * np.sin(2 * np.pi * frequency * (cycle - 0.5) * PERIOD)
+    held = gain * (held + distortion * held**3 / amplitude**2)
+    return {
+        "time": time,
+        "clk": np.where((time % PERIOD) < PERIOD / 2, VDD, 0.0),
+        "v1": track.B1 * held,
+        "vin": vin,
+    }
+
+
+def test_clean_sampling_reads_high_and_no_gain_error():
+    sndr, gain_error, peak = track.analyse(synthetic(), VDD)
+    assert sndr > 100
+    assert abs(gain_error) < 0.05
+    assert abs(peak - 0.89) < 0.01
+
+
+def test_known_distortion_and_gain_loss():
+    sndr, gain_error, _ = track.analyse(synthetic(gain=0.98, distortion=0.01), VDD)
+    # a cubic term of 1% gives a third harmonic at 1/4 of it against a fundamental of about 1.0075
+    assert abs(sndr - 20 * np.log10(1.0075 / 0.0025)) < 0.5
+    assert abs(gain_error - (0.98 * 1.0075 - 1) * 100) < 0.1
+
+
+def test_short_record_fails():
+    columns = synthetic()
+    cut = len(columns["time"]) // 2
+    with pytest.raises(record.RecordError):
+        track.analyse({name: values[:cut] for name, values in columns.items()}, VDD)
