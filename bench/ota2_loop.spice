@@ -1,0 +1,117 @@
+ota2 differential and common-mode loop gain in the second integrator
+
+* dc copies of the bench references, whose ramps read zero at an operating point
+vsup vsrc 0 {vdd}
+rsup vsrc vdd 0.5
+vcm0 vcm_s 0 0.55
+rcm vcm_s vcm 20
+vci0 vci_s 0 0.30
+rci vci_s vcmi 20
+ib vdd ibias 10u
+rib vdd ibias 20meg
+vdd_bias vdd vddb 0
+xbias ibias vbp vbpc vbn vbnc vddb 0 bias
+
+* the second integrator integrates in p1, while its cmfb refreshes, so only the fixed
+* cmfb capacitors close the common-mode loop
+vp1 p1 0 {vdd}
+vp1b p1b 0 0
+vp2 p2 0 0
+vp2b p2b 0 {vdd}
+
+xota gn gp op on vcm vbp vbpc vbn vbnc p1 p1b p2 p2b vdd 0 ota2
+
+* tian probes between each output and its feedback network
+vzp op fp dc 0 ac 0
+vzn on fn dc 0 ac 0
+izp 0 op dc 0 ac 0
+izn 0 on dc 0 ac 0
+
+* second integrator in p1: ci2, cs2 to vcmi, and the output loads with the summer's c2 and cg
+ci2p gp fp 0.1p
+ci2n gn fn 0.1p
+cs2p gp 0 0.1p
+cs2n gn 0 0.1p
+cloadp fp 0 0.2p
+cloadn fn 0 0.2p
+csump fp 0 0.1p
+csumn fn 0 0.1p
+cgp fp 0 6f
+cgn fn 0 6f
+cw_v2p fp 0 10f
+cw_v2n fn 0 10f
+
+* dc paths only: the summing nodes follow the outputs 0.25 v down through 1 gohm
+edcp dcp 0 vol='v(fp) - 0.25'
+edcn dcn 0 vol='v(fn) - 0.25'
+rdcp dcp gp 1g
+rdcn dcn gn 1g
+
+* the control node of the cmfb is bench-biased to the level its capacitors hold
+ecmfb cmfbdc 0 vol='v(vbp) + 0.5*(v(op) + v(on)) - v(vcm)'
+rcmfb cmfbdc xota.ctl 100meg
+
+* The cmfb control node has no pin, so its loop can't be cut. The loop gain is the product of
+* two voltage ratios, control node to top source drains under a current injected at xota.ctl,
+* then back under a current injected at the drains. For ota1 at tt this read about 4 deg more
+* phase margin than a tian probe cut into a copy of the cell.
+ictl 0 xota.ctl dc 0 ac 0
+iyp 0 xota.yp dc 0 ac 0
+iyn 0 xota.yn dc 0 ac 0
+
+.control
+* supply currents at the operating point, the bias block apart
+op
+let ota_ua = (-i(vsup) - i(vdd_bias))*1e6
+let bias_ua = i(vdd_bias)*1e6
+echo "ota_ua = $&ota_ua"
+echo "bias_ua = $&bias_ua"
+
+* differential loop, voltage then current injection (tian)
+alter @vzp[acmag] = 0.5
+alter @vzn[acmag] = -0.5
+ac dec 20 10k 10g
+let tv = -(v(op) - v(on))/(v(fp) - v(fn))
+alter @vzp[acmag] = 0
+alter @vzn[acmag] = 0
+alter @izp[acmag] = 0.5
+alter @izn[acmag] = -0.5
+ac dec 20 10k 10g
+let iy = i(vzp) - i(vzn)
+let ix = 1 - iy
+let ti = ix/iy
+let tdm = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+alter @izp[acmag] = 0
+alter @izn[acmag] = 0
+
+* common-mode loop
+alter @ictl[acmag] = 1
+ac dec 20 10k 10g
+let fwd = 0.5*(v(xota.yp) + v(xota.yn))/v(xota.ctl)
+alter @ictl[acmag] = 0
+alter @iyp[acmag] = 0.5
+alter @iyn[acmag] = 0.5
+ac dec 20 10k 10g
+let tcm = -ac3.fwd*v(xota.ctl)/(0.5*(v(xota.yp) + v(xota.yn)))
+let tdm = ac2.tdm
+let dm_db = db(tdm)
+let dm_ph = 180/pi*cph(tdm)
+let cm_db = db(tcm)
+let cm_ph = 180/pi*cph(tcm)
+meas ac ugf_dm when dm_db=0 fall=1
+meas ac ph_dm find dm_ph at=ugf_dm
+meas ac ugf_cm when cm_db=0 fall=1
+meas ac ph_cm find cm_ph at=ugf_cm
+let pm_dm = 180 + ph_dm
+let pm_cm = 180 + ph_cm
+let ugf_mhz = ugf_dm/1e6
+let ugf_cm_mhz = ugf_cm/1e6
+* gain_dc_db is the differential loop gain at 10 khz
+let dc_db = dm_db[0]
+echo "pm_dm_deg = $&pm_dm"
+echo "pm_cm_deg = $&pm_cm"
+echo "ugf_dm_mhz = $&ugf_mhz"
+echo "ugf_cm_mhz = $&ugf_cm_mhz"
+echo "gain_dc_db = $&dc_db"
+.endc
+.end
