@@ -1,0 +1,29 @@
+.subckt bsw4 in out0 out1 out2 out3 clk clkb vdd vss
+
+* main switches, one per cs1 unit
+xmain0 in gate out0 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmain1 in gate out1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmain2 in gate out2 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmain3 in gate out3 vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* boost capacitor, charged to vdd while off
+* 218 ff lifts four gates at least as far as the single-gate bsw at ss_cold
+xcb top bot cap_cmim w=12u l=12u
+xmtop vdd gate top top sg13_lv_pmos w=4u l=0.13u ng=2
+xmbot bot clkb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* lift the gate onto the input
+xmpass gate ctl top top sg13_lv_pmos w=4u l=0.13u ng=2
+xmin bot gate in vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmctlup ctl clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmctln ctl clk bot vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmctlp ctl clkb bot vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* gate discharge through a cascode into the bottom plate
+xmprot gate vdd mid vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmoff mid clkb bot vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* bottom plate estimate, 5% of the cmim
+cb_bot bot vss 10.9f
+
+.ends bsw4
