@@ -3,9 +3,10 @@ runreso first integrator settling after an opposite decision
 
 .param period={1/fclk} edge=0.2n
 * cycle k starts at tclk0 + k period, p2 is its second half, test taps move 3 ns into p2
-.param trst={tclk0+7.5*period+3n}
-.param ta={tclk0+7.5*period+3n} tb={tclk0+8.5*period+3n} tc={tclk0+9.5*period+3n} td={tclk0+10.5*period+3n}
-.param tstop={tclk0+12*period}
+* the reset is held for 30 cycles while the common-mode feedback of both otas settles from power-up
+.param trst={tclk0+29.5*period+3n}
+.param ta={tclk0+29.5*period+3n} tb={tclk0+30.5*period+3n} tc={tclk0+31.5*period+3n}
+.param tstop={tclk0+34.5*period}
 
 * bench
 xsup vdd supply
@@ -14,7 +15,7 @@ xib ibias vdd ibias
 xck clk vdd clock
 xin vinp vinn sine amp=0
 
-* the bench plays the test logic: x = +FS, -FS, +FS in cycles 8, 9 and 10 after the reset
+* the bench plays the test logic: x = +FS, -FS, +FS in cycles 30, 31 and 32
 vrst rst_s 0 pwl(0 {vdd} {trst} {vdd} {trst+edge} 0)
 ven tmen_s 0 {vdd}
 vt0 tp0_s 0 pwl(0 {vdd} {tb} {vdd} {tb+edge} 0 {tc} 0 {tc+edge} {vdd})

@@ -2,9 +2,9 @@ runreso resonator ring with y held at zero
 .include $ROOT/bench/refs.spice
 
 .param period={1/fclk} edge=0.2n
-.param trst={tclk0+7.5*period+3n}
-* one cycle of x = 40 mV, sampled as p1 of cycle 10 ends
-.param tkick={tclk0+9.75*period} kick=0.04
+.param trst={tclk0+27.5*period+3n}
+* one cycle of x = 40 mV, sampled as p1 of cycle 30 ends
+.param tkick={tclk0+29.75*period} kick=0.04
 .param tstop={tclk0+300*period}
 
 * bench
@@ -39,7 +39,7 @@ xint2 v1p v1n vcmi g2p g2n v2p v2n rst p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int
 xota2 g2n g2p v2p v2n vcm vbp vbpc vbn vbnc p1 p1b p2 p2b vdd 0 ota2
 
 .save v(clk) v(v1p) v(v1n) v(v2p) v(v2n)
-.tran 0.25n {tstop} 0 1n
+.tran 0.25n {tstop} 0 0.5n
 
 .control
 run

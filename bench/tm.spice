@@ -32,7 +32,7 @@ cpass pass 0 50f
 cfail fail 0 50f
 
 .save v(clk) v(dp) v(dn) v(tm_en) v(tm_sel1) v(tm_sel0) v(xdsm.rst) v(done) v(pass) v(fail)
-.tran 0.25n {tstop} 0 1n
+.tran 0.25n {tstop} 0 0.5n
 
 .control
 run

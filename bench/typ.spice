@@ -32,7 +32,7 @@ cfail fail 0 50f
 .save v(clk) v(dp) v(dn) v(vinp) v(vinn) v(xdsm.v1p) v(xdsm.v1n) v(xdsm.v2p) v(xdsm.v2n) v(xdsm.rst)
 .save v.xsup.vsup#branch v.xref.vcm0#branch v.xref.vrp0#branch v.xref.vrn0#branch v.xref.vci0#branch
 .save v(xsup.src) v(xref.vcm_s) v(xref.vrp_s) v(xref.vrn_s) v(xref.vci_s)
-.tran 0.25n {tstop} 0 1n
+.tran 0.25n {tstop} 0 0.5n
 
 * supply and reference power over the record
 .meas tran i_vdd avg i(v.xsup.vsup) from={trec} to={tstop}

@@ -2,9 +2,9 @@ import numpy as np
 
 from meas import record, settle
 
-# cycles 9 and 10 after the clock starts carry the -FS and +FS steps
-STEP_CYCLES = (9, 10)
-EXPECTED = {9: 1, 10: -1}
+# cycles 31 and 32 after the clock starts carry the -FS and +FS steps
+STEP_CYCLES = (31, 32)
+EXPECTED = {31: 1, 32: -1}
 
 
 def analyse(columns, vdd):
@@ -24,18 +24,27 @@ def analyse(columns, vdd):
     worst = None
     results = {}
     for cycle in STEP_CYCLES:
+        # p2 of a cycle starts in its second half and ends just after the next clock edge
         start = p2_rise[(p2_rise > edges[cycle]) & (p2_rise < edges[cycle + 1])]
-        end = p2_fall[(p2_fall > edges[cycle]) & (p2_fall < edges[cycle + 1])]
-        if len(start) != 1 or len(end) != 1:
+        if len(start) != 1:
             raise record.RecordError(f"cycle {cycle} has no single p2")
+        end = p2_fall[p2_fall > start[0]][:1]
+        if len(end) != 1 or end[0] > start[0] + 0.75 * (edges[cycle + 1] - edges[cycle]):
+            raise record.RecordError(f"p2 of cycle {cycle} does not end")
         # the decision applied during this p2
         middle = (start[0] + end[0]) / 2
         decision = int(np.interp(middle, time, yp) > level) - int(np.interp(middle, time, yn) > level)
         time_ns, step = settle.settle_time(time, v1, start[0], end[0] - 0.05e-9)
-        # the summer's p1 kick, as the largest move of v1 in the first 2 ns of the next p1
-        kick_start = p1_rise[p1_rise > end[0]][0]
-        kick = np.abs(v1[(time >= kick_start) & (time <= kick_start + 2e-9)] - np.interp(kick_start, time, v1))
-        results[cycle] = (time_ns * 1e9, step, decision, float(np.max(kick)) * 1e3)
+        # the summer's p1 kick, as the largest move of v1 in the first 2 ns of the next p1,
+        # and what is left of it as that p1 ends
+        kick_start = p1_rise[p1_rise > end[0]]
+        p1_end = kick_start[0] + 0.45 * (edges[cycle + 1] - edges[cycle]) if len(kick_start) else np.inf
+        if p1_end > time[-1]:
+            raise record.RecordError(f"record ends before the p1 after cycle {cycle}")
+        before = np.interp(kick_start[0], time, v1)
+        kick = np.abs(v1[(time >= kick_start[0]) & (time <= kick_start[0] + 2e-9)] - before)
+        residual = np.interp(p1_end, time, v1) - before
+        results[cycle] = (time_ns * 1e9, step, decision, float(np.max(kick)) * 1e3, residual * 1e3)
         if worst is None or time_ns * 1e9 > worst:
             worst = time_ns * 1e9
     return worst, results
@@ -44,11 +53,12 @@ def analyse(columns, vdd):
 def main():
     columns = record.read_wrdata(record.run_folder() / "settle.txt")
     worst, results = analyse(columns, record.supply())
-    for cycle, (time_ns, step, decision, kick_mv) in results.items():
+    for cycle, (time_ns, step, decision, kick_mv, residual_mv) in results.items():
         if decision != EXPECTED[cycle]:
             raise record.RecordError(f"cycle {cycle} applied y = {decision}, expected {EXPECTED[cycle]}")
         record.emit(f"step{cycle}_v", step)
         record.emit(f"kick{cycle}_mv", kick_mv)
+        record.emit(f"kick{cycle}_residual_mv", residual_mv)
     record.emit("settle_ns", worst)
 
 

@@ -25,7 +25,7 @@ def resonance(samples, sample_rate):
 
 
 SAMPLE_RATE = 48e6
-KICK_CYCLE = 10
+KICK_CYCLE = 30
 SKIP = 3
 
 

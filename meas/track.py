@@ -2,7 +2,7 @@ import numpy as np
 
 from meas import record, spectrum
 
-FIRST = 8
+FIRST = 30
 SAMPLES = 144
 TONE_BIN = 3
 B1 = 0.5
