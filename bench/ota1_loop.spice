@@ -12,7 +12,7 @@ rib vdd ibias 20meg
 vdd_bias vdd vddb 0
 xbias ibias vbp vbpc vbn vbnc vddb 0 bias
 
-* integrate phase, so the cmfb sampling capacitors sit across outputs and control node
+* integrate phase for the differential loop
 vp1 p1 0 0
 vp1b p1b 0 {vdd}
 vp2 p2 0 {vdd}
@@ -65,6 +65,8 @@ let ota_ua = (-i(vsup) - i(vdd_bias))*1e6
 let bias_ua = i(vdd_bias)*1e6
 echo "ota_ua = $&ota_ua"
 echo "bias_ua = $&bias_ua"
+let supply = v(vsrc)
+set vhigh = "$&supply"
 
 * differential loop, voltage then current injection (tian)
 alter @vzp[acmag] = 0.5
@@ -84,6 +86,12 @@ alter @izp[acmag] = 0
 alter @izn[acmag] = 0
 
 * common-mode loop
+* The cmfb sampling capacitors sit across outputs and control node only in p1, where the
+* loop gain is highest, so the phases are swapped for this measurement.
+alter vp1 dc = $vhigh
+alter vp1b dc = 0
+alter vp2 dc = 0
+alter vp2b dc = $vhigh
 alter @ictl[acmag] = 1
 ac dec 20 10k 10g
 let fwd = 0.5*(v(xota.yp) + v(xota.yn))/v(xota.ctl)

@@ -5,7 +5,7 @@ runreso resonator ring with y held at zero
 .param trst={tclk0+27.5*period+3n}
 * one cycle of x = 40 mV, sampled as p1 of cycle 30 ends
 .param tkick={tclk0+29.75*period} kick=0.04
-.param tstop={tclk0+300*period}
+.param tstop={tclk0+175*period}
 
 * bench
 xsup vdd supply

@@ -1,10 +1,9 @@
-runreso test mode, three reference fractions in turn
+runreso test mode, one reference fraction
 .include $ROOT/bench/refs.spice
 .include $ROOT/cir/dsm.spice
 
 .param period={1/fclk} edge=0.2n
-.param trst=300n tfirst=400n span={160*period} high={154*period} tswitch={157*period}
-.param tstop={tfirst+320*period+152*period}
+.param trst=300n tstart=400n tstop={tstart+152*period}
 
 * bench
 xsup vdd supply
@@ -13,14 +12,11 @@ xib ibias vdd ibias
 xck clk vdd clock
 xin vinp vinn sine amp=0
 
-* tester pins behind 100 ohm, tm_sel moves only while tm_en is low
+* tester pins behind 100 ohm, tm_sel is set before tm_en rises
 vrst rst_s 0 pwl(0 0 {trst} 0 {trst+edge} {vdd})
-ven en_s 0 pwl(0 0 {tfirst} 0 {tfirst+edge} {vdd} {tfirst+high} {vdd} {tfirst+high+edge} 0
-+ {tfirst+span} 0 {tfirst+span+edge} {vdd} {tfirst+span+high} {vdd} {tfirst+span+high+edge} 0
-+ {tfirst+2*span} 0 {tfirst+2*span+edge} {vdd})
-vs1 sel1_s 0 pwl(0 0 {tfirst+span+tswitch} 0 {tfirst+span+tswitch+edge} {vdd})
-vs0 sel0_s 0 pwl(0 0 {tfirst+tswitch} 0 {tfirst+tswitch+edge} {vdd}
-+ {tfirst+span+tswitch} {vdd} {tfirst+span+tswitch+edge} 0)
+ven en_s 0 pwl(0 0 {tstart} 0 {tstart+edge} {vdd})
+vs1 sel1_s 0 {selhigh*vdd}
+vs0 sel0_s 0 {sellow*vdd}
 rrst rst_s rst_n 100
 ren en_s tm_en 100
 rs1 sel1_s tm_sel1 100

@@ -1,6 +1,6 @@
 import numpy as np
 
-from meas import record
+from meas import deck, record
 
 RESET_CYCLES = 4
 WAIT_CYCLES = 12
@@ -59,17 +59,34 @@ def analyse(columns, vdd):
             raise record.RecordError(f"test at {start:.3e} s never raised done")
         logic_pass = bool(record.sample(time, passes, finished[0] + 2e-9) > level)
         results.append((FRACTIONS[code], total, logic_pass))
-    if sorted(result[0] for result in results) != sorted(FRACTIONS.values()):
-        raise record.RecordError("the record does not hold exactly the three fractions")
     return results
 
 
+def check_fractions(results):
+    if sorted(result[0] for result in results) != sorted(FRACTIONS.values()):
+        raise record.RecordError("the records do not hold exactly the three fractions")
+    return results
+
+
+NAMES = {(0, 0): "zero", (0, 1): "plus", (1, 0): "minus"}
+
+
 def main():
-    columns = record.read_wrdata(record.run_folder() / "tm.txt")
-    results = analyse(columns, record.supply())
-    names = {0.0: "zero", 0.5: "plus", -0.5: "minus"}
-    for fraction, total, logic_pass in results:
-        record.emit(f"sum_{names[fraction]}", total)
+    # the three fractions run as three processes at once, one test each
+    folder = record.run_folder()
+    jobs = [(folder / name, deck.build("bench/tm.spice", {"selhigh": code[0], "sellow": code[1]}))
+            for code, name in NAMES.items()]
+    deck.run_all(jobs)
+    vdd = record.supply()
+    results = []
+    for code, name in NAMES.items():
+        found = analyse(record.read_wrdata(folder / name / "tm.txt"), vdd)
+        if [result[0] for result in found] != [FRACTIONS[code]]:
+            raise record.RecordError(f"the {name} run does not hold exactly its one test")
+        results += found
+    check_fractions(results)
+    for (fraction, total, _), name in zip(results, NAMES.values()):
+        record.emit(f"sum_{name}", total)
     record.emit("err_pct", max(error_pct(total, fraction) for fraction, total, _ in results))
     record.emit("logic_passes", sum(logic_pass for _, _, logic_pass in results))
 

@@ -73,7 +73,7 @@ def test_sign_of_minus_fraction():
 
 def test_missing_fraction_or_short_record_fails():
     with pytest.raises(record.RecordError):
-        tm.analyse(synthetic([((0, 0), pattern(0)), ((0, 1), pattern(64))]), VDD)
+        tm.check_fractions(tm.analyse(synthetic([((0, 0), pattern(0)), ((0, 1), pattern(64))]), VDD))
     columns = synthetic([((0, 0), pattern(0)), ((0, 1), pattern(64)), ((1, 0), pattern(-64))])
     cut = len(columns["time"]) - int(150 * PERIOD / STEP)
     with pytest.raises(record.RecordError):

@@ -23,3 +23,53 @@ Each entry is a failure met while designing, with its cause and its fix.
   20 mV of error from PMOS gate leakage. 100 Mohm fixed it.
 - **ngspice control vectors.** Vectors made with `let` are lost when the next analysis starts, and `set gmin`
   collides with the simulator option of that name. The benches keep such values in string variables.
+
+## Integrators and switches
+
+- **sw_ron operating point.** Ideal current sinks on switches that are off at t = 0, and bootstrapped switch outputs
+  floating into a cmim, stopped the operating point. The bench currents ramp with the supply, and 1 Gohm leaks hold
+  the floating outputs.
+- **Bottom plate below ground at turn-on.** The bootstrap capacitor's bottom plate dipped to -0.19 V at ff_cold
+  while the gate charged. The top-plate charging PMOS went from 1 to 4 um, the boost capacitor from 50 to 75 fF, and
+  the gate now discharges into the bottom plate instead of vss.
+- **Top plate lifted before the gate.** A trial device from the bottom plate to the input lifted the top plate
+  early and put 1.43 V across an oxide. The device was dropped.
+- **Transmission-gate dead band at ss_cold.** A 1/2 um gate measures 115 kohm at 0.55 V, 1.08 V and -40 C. The
+  transmission gate on the 0.1 pF nodes is 12/24 um (7.1 kohm).
+- **Shared boost capacitor too small.** With four main switches on one bootstrap driver, a 10 um boost capacitor
+  gave less gate drive at ss_cold than the single switch. It is 12 um (218 fF).
+- **Static DAC logic too large.** Each unit needed four gate signals, so the DAC logic could not drop under about 66
+  transistors. The enable moved onto four shared bus switches, so each unit needs only its level and its
+  complement, and the switches were widened to keep the path resistance.
+- **Integrator input common mode floating in reset.** Shorting gp to gn left the OTA input common mode to the charge
+  on Ci1, which sat near the output common mode after power-up and pushed the PMOS pair toward cut-off. The reset
+  also ties gp to VCMI now.
+
+## Clock generator, summer and quantizer
+
+- **Slow threshold bench.** The first quantizer bench took 3 to 4 s of CPU per cycle because about 170 PSP devices
+  switch within 2 ns of each clock edge. It prints at 1 ns and takes ramps of 10 cycles at 4 mV per cycle.
+- **Non-overlap and latch timing.** The first generator had 0.94 ns of non-overlap at tt, only 2.2 ns of rs at
+  ss_cold, and lat falling after p1 rose. The delay cells are now L = 0.25 um, one NOR drives lat, and the rs delay
+  is an rppd and cmim RC.
+- **Time step too small at ss_cold.** The rhigh delay resistor stopped ss_cold at the rise of rs. It is rppd now.
+- **Thresholds 2.5 mV high.** The first tap assumed 33 fF at qp, but the comparator inputs, reset switch and wire
+  add 50 fF, so a0 is 0.167, not 0.177. The tap moved to 0.0919 Vref.
+- **Decisions during the supply ramp.** lat follows p2 while the clock has not started, which gave random decisions
+  in the mismatch run. The threshold script skips latch pulses before the supply is within 2% of its final value.
+- **A held decision flipped by a long step.** With reltol = 1e-3 ngspice took one 0.84 ns step across the rise of
+  rs, and a comparator that had decided flipped its held output. Every clocked bench limits the step to 0.5 ns.
+
+## Whole-modulator runs
+
+- **CPU time.** The first whole-modulator run took about 19 s of CPU per clock cycle: about 480 PSP devices at
+  10 us per evaluation, 3.3 Newton iterations per time point and 800 time points per cycle at reltol = 1e-4. int1
+  went from 195 to 101 transistors (one bootstrap driver for the four units of a side, a smaller DAC), and the
+  tolerance went to reltol = 1e-3.
+- **Trapezoidal integration stopped.** With the trapezoidal method and reltol = 1e-3 the tm bench stopped with
+  "Timestep too small" after 1.9 us at tt. Gear integration at the same tolerance runs.
+- **Settling measured before the common mode settled.** The settling bench released its reset 7 cycles after the
+  clock started, while both OTA outputs still sat 0.1 to 0.25 V above VCM, and its steps came out at a quarter of
+  their size. The reset is now held for 30 cycles.
+- **Settling window.** p2 of a cycle ends just after the next clock edge, so the first settling script found the
+  previous p2's fall inside the cycle. The window now runs from the rise of p2 to its next fall.
