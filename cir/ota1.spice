@@ -50,18 +50,24 @@ xcc1 outp ctl cap_cmim w=5.6u l=5.6u
 xcc2 outn ctl cap_cmim w=5.6u l=5.6u
 xcs1 sp1 sc1 cap_cmim w=11.5u l=11.5u
 xcs2 sp2 sc2 cap_cmim w=11.5u l=11.5u
-xsa1 sp1 p2 vcm vss sg13_lv_nmos w=0.5u l=0.13u
-xsa1b sp1 p2b vcm vdd sg13_lv_pmos w=1u l=0.13u
-xsa2 sp2 p2 vcm vss sg13_lv_nmos w=0.5u l=0.13u
-xsa2b sp2 p2b vcm vdd sg13_lv_pmos w=1u l=0.13u
-xsb1 sc1 p2b vbp vdd sg13_lv_pmos w=1u l=0.13u
-xsb2 sc2 p2b vbp vdd sg13_lv_pmos w=1u l=0.13u
-xsc1 sp1 p1 outp vss sg13_lv_nmos w=0.5u l=0.13u
-xsc1b sp1 p1b outp vdd sg13_lv_pmos w=1u l=0.13u
-xsc2 sp2 p1 outn vss sg13_lv_nmos w=0.5u l=0.13u
-xsc2b sp2 p1b outn vdd sg13_lv_pmos w=1u l=0.13u
-xsd1 sc1 p1b ctl vdd sg13_lv_pmos w=1u l=0.13u
-xsd2 sc2 p1b ctl vdd sg13_lv_pmos w=1u l=0.13u
+* Every switch is a transmission gate. vbp and ctl sit near 0.53 v at ss_cold, where a lone
+* pmos with its body at vdd stays off and ctl stays at vbp.
+xsa1 sp1 p2 vcm vss sg13_lv_nmos w=2u l=0.13u
+xsa1b sp1 p2b vcm vdd sg13_lv_pmos w=4u l=0.13u
+xsa2 sp2 p2 vcm vss sg13_lv_nmos w=2u l=0.13u
+xsa2b sp2 p2b vcm vdd sg13_lv_pmos w=4u l=0.13u
+xsb1 sc1 p2 vbp vss sg13_lv_nmos w=2u l=0.13u
+xsb1b sc1 p2b vbp vdd sg13_lv_pmos w=4u l=0.13u
+xsb2 sc2 p2 vbp vss sg13_lv_nmos w=2u l=0.13u
+xsb2b sc2 p2b vbp vdd sg13_lv_pmos w=4u l=0.13u
+xsc1 sp1 p1 outp vss sg13_lv_nmos w=2u l=0.13u
+xsc1b sp1 p1b outp vdd sg13_lv_pmos w=4u l=0.13u
+xsc2 sp2 p1 outn vss sg13_lv_nmos w=2u l=0.13u
+xsc2b sp2 p1b outn vdd sg13_lv_pmos w=4u l=0.13u
+xsd1 sc1 p1 ctl vss sg13_lv_nmos w=2u l=0.13u
+xsd1b sc1 p1b ctl vdd sg13_lv_pmos w=4u l=0.13u
+xsd2 sc2 p1 ctl vss sg13_lv_nmos w=2u l=0.13u
+xsd2b sc2 p1b ctl vdd sg13_lv_pmos w=4u l=0.13u
 
 * wire load estimate
 cw_ctl ctl vss 2f

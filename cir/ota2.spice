@@ -42,18 +42,23 @@ xcc1 outp ctl cap_cmim w=3.5u l=3.5u
 xcc2 outn ctl cap_cmim w=3.5u l=3.5u
 xcs1 sp1 sc1 cap_cmim w=3.5u l=3.5u
 xcs2 sp2 sc2 cap_cmim w=3.5u l=3.5u
-xsa1 sp1 p1 vcm vss sg13_lv_nmos w=0.5u l=0.13u
-xsa1b sp1 p1b vcm vdd sg13_lv_pmos w=1u l=0.13u
-xsa2 sp2 p1 vcm vss sg13_lv_nmos w=0.5u l=0.13u
-xsa2b sp2 p1b vcm vdd sg13_lv_pmos w=1u l=0.13u
-xsb1 sc1 p1b vbp vdd sg13_lv_pmos w=1u l=0.13u
-xsb2 sc2 p1b vbp vdd sg13_lv_pmos w=1u l=0.13u
-xsc1 sp1 p2 outp vss sg13_lv_nmos w=0.5u l=0.13u
-xsc1b sp1 p2b outp vdd sg13_lv_pmos w=1u l=0.13u
-xsc2 sp2 p2 outn vss sg13_lv_nmos w=0.5u l=0.13u
-xsc2b sp2 p2b outn vdd sg13_lv_pmos w=1u l=0.13u
-xsd1 sc1 p2b ctl vdd sg13_lv_pmos w=1u l=0.13u
-xsd2 sc2 p2b ctl vdd sg13_lv_pmos w=1u l=0.13u
+* transmission gates throughout, as in ota1, for the vbp and ctl levels at ss_cold
+xsa1 sp1 p1 vcm vss sg13_lv_nmos w=1u l=0.13u
+xsa1b sp1 p1b vcm vdd sg13_lv_pmos w=2u l=0.13u
+xsa2 sp2 p1 vcm vss sg13_lv_nmos w=1u l=0.13u
+xsa2b sp2 p1b vcm vdd sg13_lv_pmos w=2u l=0.13u
+xsb1 sc1 p1 vbp vss sg13_lv_nmos w=1u l=0.13u
+xsb1b sc1 p1b vbp vdd sg13_lv_pmos w=2u l=0.13u
+xsb2 sc2 p1 vbp vss sg13_lv_nmos w=1u l=0.13u
+xsb2b sc2 p1b vbp vdd sg13_lv_pmos w=2u l=0.13u
+xsc1 sp1 p2 outp vss sg13_lv_nmos w=1u l=0.13u
+xsc1b sp1 p2b outp vdd sg13_lv_pmos w=2u l=0.13u
+xsc2 sp2 p2 outn vss sg13_lv_nmos w=1u l=0.13u
+xsc2b sp2 p2b outn vdd sg13_lv_pmos w=2u l=0.13u
+xsd1 sc1 p2 ctl vss sg13_lv_nmos w=1u l=0.13u
+xsd1b sc1 p2b ctl vdd sg13_lv_pmos w=2u l=0.13u
+xsd2 sc2 p2 ctl vss sg13_lv_nmos w=1u l=0.13u
+xsd2b sc2 p2b ctl vdd sg13_lv_pmos w=2u l=0.13u
 
 * wire load estimate
 cw_ctl ctl vss 2f

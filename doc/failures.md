@@ -73,3 +73,22 @@ Each entry is a failure met while designing, with its cause and its fix.
   their size. The reset is now held for 30 cycles.
 - **Settling window.** p2 of a cycle ends just after the next clock edge, so the first settling script found the
   previous p2's fall inside the cycle. The window now runs from the rise of p2 to its next fall.
+
+## OTA settling and common-mode feedback
+
+- **Cascode cut off while slewing.** The sinks (300 uA) carried less than the 400 uA tail, so a fully steered pair
+  drove the folding node to about 0.88 V and clipped the booster for about 4.5 ns. The first integrator then took
+  7.8 ns to settle at tt, with 7% overshoot. Each sink now carries about 385 uA against a tail of about 365 uA.
+- **Slow vbn line.** The 22 kohm rhigh between ibias and vbn, against about 7 pF of sink gates, let the sink
+  currents and the output common mode settle over about 7 cycles after power-up. It is a 300 ohm rppd now.
+- **CMFB capacitors loading the integrating phase.** The sampling capacitors were shared in p2, while OTA1
+  integrates. They are shared in p1 now, which also allows 200 fF capacitors.
+- **Common mode latched high with a small controlled source.** With the top source split, the fixed part alone
+  exceeded the cascode current, so the outputs sat at the rail with ctl above VDD. The fixed part is sized on its
+  real current at 0.2 V of drain voltage, so the controlled part carries about 40%.
+- **Gain lost at the edges of the swing.** The higher current brought the ss_hot gain to 54.2 dB. The PMOS cascodes
+  (gm/ID 18.5), the NMOS cascodes (gm/ID 16), the pair (gm/ID 17) and the vbpc diode were resized for it.
+- **CMFB switches off at ss_cold.** OTA1's output common mode sat at 0.13 to 0.28 V after 30 cycles at ss_cold, and
+  the first integrator's gain collapsed (a 0.25 V step came out as 0.19 V, and the sampled input 10% low). The
+  PMOS-only switches to vbp and ctl, near 0.53 V at ss_cold with their bodies at VDD, never conducted, so the
+  switched-capacitor loop had no DC control. Every CMFB switch in both OTAs is a transmission gate now.
