@@ -18,6 +18,8 @@ def symbol_sum(edges, dp, dn, release_time):
     last = first + SUM_CYCLES
     if last > len(edges):
         raise record.RecordError("record ends inside the summing window")
+    if np.any(dp[first:last] & dn[first:last]):
+        raise record.RecordError("dp and dn high together in the summing window")
     return int(np.sum(dp[first:last]) - np.sum(dn[first:last]))
 
 
@@ -34,8 +36,6 @@ def analyse(columns, vdd):
     before = edges - 0.5e-9
     dp = record.sample(time, record.column(columns, "dp"), before) > level
     dn = record.sample(time, record.column(columns, "dn"), before) > level
-    if np.any(dp & dn):
-        raise record.RecordError("dp and dn high together")
 
     starts = record.crossings(time, record.column(columns, "tm_en"), level, rising=True)
     releases = record.crossings(time, record.column(columns, "int_rst"), level, rising=False)

@@ -93,3 +93,17 @@ def test_garbled_file_fails(tmp_path):
     path.write_text(" time v(clk)\n 0 0\n 1e-9 1.2\n 2e-9\n")
     with pytest.raises(record.RecordError):
         record.read_wrdata(path)
+
+
+def test_both_decisions_count_only_inside_the_window():
+    columns = synthetic([((0, 0), pattern(0)), ((0, 1), pattern(64)), ((1, 0), pattern(-64))])
+    # both latches high at power-up, long before any test, are not a measurement
+    early = columns["time"] < 2 * PERIOD
+    columns["dp"][early] = VDD
+    columns["dn"][early] = VDD
+    assert [total for _, total, _ in tm.analyse(columns, VDD)] == [0, 64, -64]
+    inside = (columns["time"] > 40 * PERIOD) & (columns["time"] < 41 * PERIOD)
+    columns["dp"][inside] = VDD
+    columns["dn"][inside] = VDD
+    with pytest.raises(record.RecordError):
+        tm.analyse(columns, VDD)

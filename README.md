@@ -66,3 +66,70 @@ end a test with fail.
 | tp[3:0] | out | test taps of the four Cs1 units |
 | int_rst | out | integrator reset |
 | done, pass, fail | out | test result |
+
+## Set-up
+
+The project needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with its d_cosim support, Icarus Verilog,
+OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with numpy, scipy, matplotlib, pytest and cocotb, and the
+sign-off command `signoff`. `signoff` is the project's sign-off: only a last line of `SIGNOFF PASS` is signed off.
+
+    make typ      # the whole modulator in normal mode at typical, about two hours of CPU
+    make check    # unit tests, then signoff run on every configuration in signoff/
+
+`make tables` sweeps the sg13_lv devices at the four corners into `tables/` and sizes the OTA and bias devices
+from them into `doc/sizing.md`. `.ci/run` installs the Python packages into `build/venv`, builds the logic, runs
+`make check` and prints `signoff/pending`, the list of every row, block and fault that is not met or not built yet.
+
+## Benches
+
+Every bench is a plain ngspice deck under `bench/` run by `signoff`, except tm, logic and flow, which are
+commands. The bench supply, references, bias current and clock come from `bench/refs.spice`, each through a
+source impedance with real edges, and every whole-circuit bench starts from a supply ramp. Measurement scripts are
+in `meas/`, with their tests in `tests/`.
+
+| bench | what it runs | figures |
+|---|---|---|
+| tm | the whole modulator in test mode, one process for each fraction | err_pct, the three sums, logic_passes |
+| typ | the whole modulator in normal mode, 64 warm-up cycles, 1024 samples of a -3 dBFS tone in bin 5, Hann window (`signoff/long/typ.toml`, by `make typ`) | sndr_db, ideal_sndr_db, power_mw, v1_peak_v, v2_peak_v, int_rst_max_v |
+| ota1_gain | OTA1 in a DC servo at 1.08 V | gain_min_db over a 0.6 Vpp swing |
+| ota1_loop, ota2_loop | AC loop gain at the integrator's feedback factor and load | pm_dm_deg, pm_cm_deg, ugf_dm_mhz |
+| int1_settle | clkgen, quant and ffsum around int1 and ota1, int2 and ota2 as loads, a 0.5 V step right after the opposite decision | settle_ns, the p1 kick and its residual |
+| quant_offset | ffsum, quant and clkgen, a slow ramp through both thresholds, 30 fixed-seed samples | upper_mv, lower_mv, upper_th_mv, lower_th_mv |
+| sw_ron | every switch type at its signal levels | on-resistance in kohm, the input time constant |
+| res_ring | both integrators with y held at 0, kicked once | f0_khz, decay_pct |
+| in_track | both integrators reset in every p1, a -1 dBFS 1 MHz input | sndr_db over the Nyquist band, gain_err_pct |
+| logic | cocotb bench of the test-mode logic against a cycle model, and an Icarus reset test | failures, unknown_outputs |
+| flow | the kit's OpenROAD flow on the logic, then timing at the slow and fast corners with a 5% derate | route_violations, setup_slack_ns, hold_slack_ns |
+
+Two faults are planted as patches in `tests/faults/`: OTA1's main cascodes wired to the vbnc line instead of their
+boosters (caught by ota1_gain), and the logic's pass window compared with `<` instead of `<=` (caught by the logic
+bench).
+
+## CPU time
+
+The first whole-modulator run took about 19 s of CPU per clock cycle, with 480 transistors at reltol = 1e-4. After
+the first integrator was cut from 195 to 101 transistors and the tolerance relaxed to 1e-3 with Gear integration,
+the tm runs measure 6.6 s of CPU per cycle at tt (about 390 transistors, 53 CPU-minutes for the three 162-cycle
+runs of `signoff sim signoff/runreso.toml tm --corner tt`). Device evaluation dominates, at about 10 us per PSP
+transistor per Newton iteration.
+
+| bench | CPU at one corner |
+|---|---|
+| tm | 53 min, in three parallel processes of about 18 min |
+| typ | about 2 h (1100 cycles) |
+| in_track | 9 min |
+| res_ring | 6 min |
+| int1_settle | 4 to 5 min |
+| quant_offset | 35 s a sample, 30 samples |
+| flow | 8 min, no corners |
+| sw_ron, ota1_gain, ota1_loop, ota2_loop, logic | under 1 min each |
+
+typ's record is longer than the whole CI budget, so it is kept out of `signoff/runreso.toml` and runs by `make typ`.
+
+## References
+
+- A 2.5-V 14-bit, 180-mW Cascaded Sigma-Delta ADC for ADSL2+, Sections II-A to II-D and III-B to III-D: the
+  resonator-based first stage with input feedforward, tri-level quantization, the folded-cascode OTA with
+  switched-capacitor common-mode feedback and the passive summer.
+- Optimized reduced-sample-rate MASH delta-sigma modulator, Appendix I and Section III-B: the optimal zero at
+  fB/sqrt(3) and the resonator first stage with the noise-transfer function 1 - (2 - g) z^-1 + z^-2.
