@@ -2,7 +2,7 @@ runreso input path, a -1 dBFS 1 MHz tone sampled by the first integrator
 .include $ROOT/bench/refs.spice
 
 .param period={1/fclk} edge=0.2n
-* both integrators are reset inside every p1, so v1 at the end of p2 is b1 times the sampled x
+* both integrators are reset inside every p1, so v1 moves in p2 by b1 times the sampled x
 .param samples=144 tonebin=3 first=30
 .param ftone={tonebin*fclk/samples} amplitude={0.5*pwr(10,-1/20)}
 .param tstop={tclk0+(first+samples+1)*period}

@@ -84,8 +84,8 @@ Second review
    * - No gated row exercises the signal input at a corner other than tt, so a bootstrap that fails at ss_cold
        passes every row.
      - serious
-     - A bench resets both integrators in every p1, so v1 at the end of p2 holds the sampled input, and reads its
-       SNDR over the Nyquist band with a -1 dBFS tone at 1 MHz.
+     - A bench resets both integrators in every p1, so the move of v1 across each p2 is the sampled input, and
+       reads its SNDR over the Nyquist band with a -1 dBFS tone at 1 MHz.
      - row in_track_sndr at every corner.
    * - The SNDR row does not say which comparator thresholds the model must survive.
      - moderate

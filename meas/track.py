@@ -14,9 +14,13 @@ def analyse(columns, vdd):
     edges = record.crossings(time, record.column(columns, "clk"), vdd / 2, rising=True)
     if len(edges) < FIRST + SAMPLES + 1:
         raise record.RecordError("record ends before the last sample")
-    # v1 at the end of p2 of cycle n holds b1 times the x sampled in its p1
+    # p2 of cycle n adds b1 times the x sampled in its p1 to whatever the short reset left on v1,
+    # so the sample is the change of v1 from the clock's fall to the end of p2
+    falls = record.crossings(time, record.column(columns, "clk"), vdd / 2, rising=False)
+    holds = np.array([falls[np.searchsorted(falls, edge)] for edge in edges[FIRST:FIRST + SAMPLES]])
     ends = edges[FIRST + 1:FIRST + SAMPLES + 1] - 1e-9
-    sampled = record.sample(time, record.column(columns, "v1"), ends) / B1
+    v1 = record.column(columns, "v1")
+    sampled = (record.sample(time, v1, ends) - record.sample(time, v1, holds)) / B1
     vin = record.column(columns, "vin")
     sndr = spectrum.sndr_db(sampled, TONE_BIN, SAMPLES // 2 - 1)
     # gain against the tone at the bench input, both by projection on the tone bin

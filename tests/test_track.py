@@ -8,20 +8,28 @@ PERIOD = 1 / 48e6
 STEP = 0.25e-9
 
 
-def synthetic(gain=1.0, distortion=0.0):
+def synthetic(gain=1.0, distortion=0.0, residual=0.0):
+    """v1 of the bench: in p2 of cycle n it steps by b1 times x of that cycle's falling edge, on top of
+    the share of the previous value that the reset in p1 leaves behind."""
     cycles = track.FIRST + track.SAMPLES + 3
-    time = np.arange(0, cycles * PERIOD, STEP)
+    # the clock starts low, so its first rising edge is cycle 0
+    time = np.arange(-0.25 * PERIOD, cycles * PERIOD, STEP)
     frequency = track.TONE_BIN / track.SAMPLES / PERIOD
     amplitude = 0.445
     vin = amplitude * np.sin(2 * np.pi * frequency * time)
-    cycle = np.floor(time / PERIOD).astype(int)
-    # v1 in cycle n holds b1 times x of the previous cycle's falling edge
-    held = amplitude * np.sin(2 * np.pi * frequency * (cycle - 0.5) * PERIOD)
-    held = gain * (held + distortion * held**3 / amplitude**2)
+    x = amplitude * np.sin(2 * np.pi * frequency * (np.arange(cycles) + 0.5) * PERIOD)
+    x = gain * (x + distortion * x**3 / amplitude**2)
+    held = np.zeros(cycles)
+    ended = np.zeros(cycles)
+    for n in range(1, cycles):
+        held[n] = residual * ended[n - 1]
+        ended[n] = held[n] + track.B1 * x[n]
+    cycle = np.clip(np.floor(time / PERIOD).astype(int), 0, cycles - 1)
+    in_p2 = (time % PERIOD) >= PERIOD / 2 + 0.5e-9
     return {
         "time": time,
         "clk": np.where((time % PERIOD) < PERIOD / 2, VDD, 0.0),
-        "v1": track.B1 * held,
+        "v1": np.where(in_p2, ended[cycle], held[cycle]),
         "vin": vin,
     }
 
@@ -38,6 +46,12 @@ def test_known_distortion_and_gain_loss():
     # a cubic term of 1% gives a third harmonic at 1/4 of it against a fundamental of about 1.0075
     assert abs(sndr - 20 * np.log10(1.0075 / 0.0025)) < 0.5
     assert abs(gain_error - (0.98 * 1.0075 - 1) * 100) < 0.1
+
+
+def test_what_the_reset_leaves_is_not_read_as_gain():
+    sndr, gain_error, _ = track.analyse(synthetic(residual=0.3), VDD)
+    assert sndr > 100
+    assert abs(gain_error) < 0.05
 
 
 def test_short_record_fails():

@@ -92,3 +92,11 @@ Each entry is a failure met while designing, with its cause and its fix.
   the first integrator's gain collapsed (a 0.25 V step came out as 0.19 V, and the sampled input 10% low). The
   PMOS-only switches to vbp and ctl, near 0.53 V at ss_cold with their bodies at VDD, never conducted, so the
   switched-capacitor loop had no DC control. Every CMFB switch in both OTAs is a transmission gate now.
+- **Both held decisions high at power-up.** At ss_cold the two SR latches of the quantizer came up set before the
+  first clock, and the test-mode script refused the whole record. The logic is in reset then, so the script now
+  judges dp and dn together only inside the summing window, as the logic does.
+- **Per-cycle reset too slow at ss_cold.** The input-tracking bench reset both integrators in every p1 and read v1
+  at the end of p2, which missed at ss_cold (40.6 dB, a 14% gain error). The reset transmission gate measures
+  7 kohm at ss_cold, so it cannot clear Ci1 in the 6 ns it gets. The bench now reads the move of v1 across p2, which
+  does not depend on what the reset leaves. Releasing the reset 4 ns before p1 ends instead was tried and stopped
+  with "Timestep too small" at tt, so the release stays 1.5 ns before the clock falls.
