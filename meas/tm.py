@@ -2,7 +2,6 @@ import numpy as np
 
 from meas import deck, record
 
-RESET_CYCLES = 4
 WAIT_CYCLES = 12
 SUM_CYCLES = 128
 FRACTIONS = {(0, 0): 0.0, (0, 1): 0.5, (1, 0): -0.5}
