@@ -57,6 +57,14 @@ def crossings(time, signal, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def next_after(crossing_times, instants):
+    """The first crossing after each instant."""
+    index = np.searchsorted(crossing_times, instants)
+    if np.any(index >= len(crossing_times)):
+        raise RecordError("record ends before a crossing that follows an instant")
+    return np.asarray(crossing_times)[index]
+
+
 def sample(time, signal, instants):
     return np.interp(instants, time, signal)
 

@@ -17,7 +17,7 @@ def analyse(columns, vdd):
     # p2 of cycle n adds b1 times the x sampled in its p1 to whatever the short reset left on v1,
     # so the sample is the change of v1 from the clock's fall to the end of p2
     falls = record.crossings(time, record.column(columns, "clk"), vdd / 2, rising=False)
-    holds = np.array([falls[np.searchsorted(falls, edge)] for edge in edges[FIRST:FIRST + SAMPLES]])
+    holds = record.next_after(falls, edges[FIRST:FIRST + SAMPLES])
     ends = edges[FIRST + 1:FIRST + SAMPLES + 1] - 1e-9
     v1 = record.column(columns, "v1")
     sampled = (record.sample(time, v1, ends) - record.sample(time, v1, holds)) / B1

@@ -37,7 +37,7 @@ def analyse(columns, vdd):
     # x of cycle n is sampled as p1 ends, at the clock's falling edge
     # the ideal loop runs through the same warm-up
     start = released[-1]
-    instants = np.array([falls[np.searchsorted(falls, edge)] for edge in edges[start:last]])
+    instants = record.next_after(falls, edges[start:last])
     x = record.sample(time, record.column(columns, "vin"), instants) / FULL_SCALE
 
     band_bins = spectrum.band_bin(SAMPLES, SAMPLE_RATE, BAND)
