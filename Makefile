@@ -18,7 +18,7 @@ tables:
 	$(PYTHON) tools/size.py
 
 typ: logic
-	$(SIGNOFF) sim signoff/long/typ.toml typ --corner tt
+	$(SIGNOFF) sim signoff/runreso.toml typ --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests

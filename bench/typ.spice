@@ -34,20 +34,26 @@ cfail fail 0 50f
 .save v(xsup.src) v(xref.vcm_s) v(xref.vrp_s) v(xref.vrn_s) v(xref.vci_s)
 .tran 0.25n {tstop} 0 0.5n
 
-* supply and reference power over the record
-.meas tran i_vdd avg i(v.xsup.vsup) from={trec} to={tstop}
-.meas tran i_vcm avg i(v.xref.vcm0) from={trec} to={tstop}
-.meas tran i_vrefp avg i(v.xref.vrp0) from={trec} to={tstop}
-.meas tran i_vrefn avg i(v.xref.vrn0) from={trec} to={tstop}
-.meas tran i_vcmi avg i(v.xref.vci0) from={trec} to={tstop}
-.meas tran u_vdd avg v(xsup.src) from={trec} to={tstop}
-.meas tran u_vcm avg v(xref.vcm_s) from={trec} to={tstop}
-.meas tran u_vrefp avg v(xref.vrp_s) from={trec} to={tstop}
-.meas tran u_vrefn avg v(xref.vrn_s) from={trec} to={tstop}
-.meas tran u_vcmi avg v(xref.vci_s) from={trec} to={tstop}
+* the record's limits for the control block, whose meas lines take numbers only
+.csparam rec_from={trec}
+.csparam rec_to={tstop}
 
 .control
 run
+
+* supply and reference power over the record
+* measured here, as .meas lines beside a control block make ngspice run the deck twice
+meas tran i_vdd avg i(v.xsup.vsup) from=$&rec_from to=$&rec_to
+meas tran i_vcm avg i(v.xref.vcm0) from=$&rec_from to=$&rec_to
+meas tran i_vrefp avg i(v.xref.vrp0) from=$&rec_from to=$&rec_to
+meas tran i_vrefn avg i(v.xref.vrn0) from=$&rec_from to=$&rec_to
+meas tran i_vcmi avg i(v.xref.vci0) from=$&rec_from to=$&rec_to
+meas tran u_vdd avg v(xsup.src) from=$&rec_from to=$&rec_to
+meas tran u_vcm avg v(xref.vcm_s) from=$&rec_from to=$&rec_to
+meas tran u_vrefp avg v(xref.vrp_s) from=$&rec_from to=$&rec_to
+meas tran u_vrefn avg v(xref.vrn_s) from=$&rec_from to=$&rec_to
+meas tran u_vcmi avg v(xref.vci_s) from=$&rec_from to=$&rec_to
+
 * a reference that sinks current is counted as the power its buffer would burn
 let supply_mw = 1e3*abs(u_vdd*i_vdd)
 let refs_mw = 1e3*(abs(u_vcm*i_vcm)+abs(u_vrefp*i_vrefp)+abs(u_vrefn*i_vrefn)+abs(u_vcmi*i_vcmi))

@@ -51,6 +51,7 @@ def analyse(columns, vdd):
     return {
         "sndr_db": sndr,
         "ideal_sndr_db": ideal,
+        "loss_db": ideal - sndr,
         "v1_peak_v": float(np.max(np.abs(v1))),
         "v2_peak_v": float(np.max(np.abs(v2))),
         "int_rst_max_v": float(np.max(reset_level)),

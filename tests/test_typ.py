@@ -37,6 +37,7 @@ def synthetic(amplitude=0.5 * 10 ** (-3 / 20)):
 def test_record_of_the_ideal_loop_reads_the_ideal_figure():
     result = typ.analyse(synthetic(), VDD)
     assert abs(result["sndr_db"] - result["ideal_sndr_db"]) < 0.5
+    assert result["loss_db"] == pytest.approx(result["ideal_sndr_db"] - result["sndr_db"])
     assert 55 < result["ideal_sndr_db"] < 68
     assert abs(result["x_peak_fs"] - 10 ** (-3 / 20)) < 0.01
     assert abs(result["v1_peak_v"] - 0.2) < 0.01
@@ -63,3 +64,15 @@ def test_missing_or_short_record_fails():
     columns["dn"] = columns["dp"]
     with pytest.raises(record.RecordError):
         typ.analyse(columns, VDD)
+
+
+def test_lost_symbols_show_as_implementation_loss():
+    columns = synthetic()
+    # every eighth decision of the record is dropped to zero
+    cycle = np.floor(columns["time"] / PERIOD).astype(int)
+    dropped = (cycle % 8 == 3) & (cycle > RELEASE_EDGE + typ.WARM_UP)
+    columns["dp"] = np.where(dropped, 0.0, columns["dp"])
+    columns["dn"] = np.where(dropped, 0.0, columns["dn"])
+    result = typ.analyse(columns, VDD)
+    assert result["loss_db"] > 3
+    assert result["sndr_db"] < result["ideal_sndr_db"] - 3

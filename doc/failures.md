@@ -100,3 +100,11 @@ Each entry is a failure met while designing, with its cause and its fix.
   7 kohm at ss_cold, so it cannot clear Ci1 in the 6 ns it gets. The bench now reads the move of v1 across p2, which
   does not depend on what the reset leaves. Releasing the reset 4 ns before p1 ends instead was tried and stopped
   with "Timestep too small" at tt, so the release stays 1.5 ns before the clock falls.
+
+## Simulation settings
+
+- **typ never gave a figure.** The deck held `.meas` lines beside a control block that calls `run`, so ngspice in
+  batch mode simulated it a second time after the control block. The second run found the Icarus design spent and
+  the run was void, and the `let` lines could not read the `.meas` results. The power is now measured by `meas`
+  commands inside the control block, with the record's limits passed in by `.csparam`, and no deck that runs from
+  its control block has `.meas` lines.
