@@ -59,6 +59,13 @@ ictl 0 xota.ctl dc 0 ac 0
 iyp 0 xota.yp dc 0 ac 0
 iyn 0 xota.yn dc 0 ac 0
 
+* tian probes where each booster output meets its cascode gates, which the bench command
+* moves onto the nets gp_cut and gn_cut
+vbp xota.gp xota.gp_cut dc 0 ac 0
+vbn xota.gn xota.gn_cut dc 0 ac 0
+ibp 0 xota.gp dc 0 ac 0
+ibn 0 xota.gn dc 0 ac 0
+
 .control
 * supply currents at the operating point, the bias block apart
 op
@@ -93,25 +100,70 @@ alter @iyp[acmag] = 0.5
 alter @iyn[acmag] = 0.5
 ac dec 20 10k 10g
 let tcm = -ac3.fwd*v(xota.ctl)/(0.5*(v(xota.yp) + v(xota.yn)))
+alter @iyp[acmag] = 0
+alter @iyn[acmag] = 0
+
+* booster loops, one side at a time
+alter @vbp[acmag] = 1
+ac dec 20 10k 10g
+let tv = -v(xota.gp)/v(xota.gp_cut)
+alter @vbp[acmag] = 0
+alter @ibp[acmag] = 1
+ac dec 20 10k 10g
+let iy = i(vbp)
+let ti = (1 - iy)/iy
+let tbp = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
+alter @ibp[acmag] = 0
+alter @vbn[acmag] = 1
+ac dec 20 10k 10g
+let tv = -v(xota.gn)/v(xota.gn_cut)
+alter @vbn[acmag] = 0
+alter @ibn[acmag] = 1
+ac dec 20 10k 10g
+let iy = i(vbn)
+let ti = (1 - iy)/iy
+let tbn = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
+let tbp = ac6.tbp
+let tcm = ac4.tcm
 let tdm = ac2.tdm
 let dm_db = db(tdm)
 let dm_ph = 180/pi*cph(tdm)
 let cm_db = db(tcm)
 let cm_ph = 180/pi*cph(tcm)
+let bp_db = db(tbp)
+let bp_ph = 180/pi*cph(tbp)
+let bn_db = db(tbn)
+let bn_ph = 180/pi*cph(tbn)
 meas ac ugf_dm when dm_db=0 fall=1
 meas ac ph_dm find dm_ph at=ugf_dm
 meas ac ugf_cm when cm_db=0 fall=1
 meas ac ph_cm find cm_ph at=ugf_cm
+meas ac ugf_bp when bp_db=0 fall=1
+meas ac ph_bp find bp_ph at=ugf_bp
+meas ac ugf_bn when bn_db=0 fall=1
+meas ac ph_bn find bn_ph at=ugf_bn
 let pm_dm = 180 + ph_dm
 let pm_cm = 180 + ph_cm
+let pm_bp = 180 + ph_bp
+let pm_bn = 180 + ph_bn
+let pm_boost = min(pm_bp, pm_bn)
 let ugf_mhz = ugf_dm/1e6
 let ugf_cm_mhz = ugf_cm/1e6
+let ugf_bp_mhz = ugf_bp/1e6
+let ugf_bn_mhz = ugf_bn/1e6
 * gain_dc_db is the differential loop gain at 10 khz
 let dc_db = dm_db[0]
+let boost_dc_db = min(bp_db[0], bn_db[0])
 echo "pm_dm_deg = $&pm_dm"
 echo "pm_cm_deg = $&pm_cm"
+echo "pm_boost_deg = $&pm_boost"
+echo "pm_boostp_deg = $&pm_bp"
+echo "pm_boostn_deg = $&pm_bn"
 echo "ugf_dm_mhz = $&ugf_mhz"
 echo "ugf_cm_mhz = $&ugf_cm_mhz"
+echo "ugf_boostp_mhz = $&ugf_bp_mhz"
+echo "ugf_boostn_mhz = $&ugf_bn_mhz"
 echo "gain_dc_db = $&dc_db"
+echo "boost_dc_db = $&boost_dc_db"
 .endc
 .end
