@@ -6,7 +6,16 @@ runreso first integrator settling after an opposite decision
 * the reset is held for 30 cycles while the common-mode feedback of both otas settles from power-up
 .param trst={tclk0+29.5*period+3n}
 .param ta={tclk0+29.5*period+3n} tb={tclk0+30.5*period+3n} tc={tclk0+31.5*period+3n}
-.param tstop={tclk0+34.5*period}
+* the second case repeats the steps in cycles 37 to 39 after a reset over cycles 33 to 36
+.param trst2={tclk0+33.5*period+3n} tend2={tclk0+36.5*period+3n}
+.param ta2={tclk0+36.5*period+3n} tb2={tclk0+37.5*period+3n} tc2={tclk0+38.5*period+3n}
+.param td2={tclk0+39.5*period+3n}
+.param tstop={tclk0+41.5*period}
+
+* Only the summer sees this input, at zero but in cycle 39, where it pulls the quantizer
+* input a few mV past the lower threshold so the comparator decides slowly before the
+* largest step. int1 keeps its input switches off and takes its steps from the taps.
+.param xnear=0.106
 
 * bench
 xsup vdd supply
@@ -14,14 +23,22 @@ xref vcm vrefp vrefn vcmi refs
 xib ibias vdd ibias
 xck clk vdd clock
 xin vinp vinn sine amp=0
+vsp sump_s 0 pwl(0 {vcm_ref} {tc2} {vcm_ref} {tc2+edge} {vcm_ref+xnear/2} {td2} {vcm_ref+xnear/2} {td2+edge} {vcm_ref})
+vsn sumn_s 0 pwl(0 {vcm_ref} {tc2} {vcm_ref} {tc2+edge} {vcm_ref-xnear/2} {td2} {vcm_ref-xnear/2} {td2+edge} {vcm_ref})
+rsp sump_s sump 50
+rsn sumn_s sumn 50
 
-* the bench plays the test logic: x = +FS, -FS, +FS in cycles 30, 31 and 32
-vrst rst_s 0 pwl(0 {vdd} {trst} {vdd} {trst+edge} 0)
+* the bench plays the test logic: x = +FS, -FS, +FS in cycles 30, 31 and 32, and again in 37, 38 and 39
+vrst rst_s 0 pwl(0 {vdd} {trst} {vdd} {trst+edge} 0 {trst2} 0 {trst2+edge} {vdd} {tend2} {vdd} {tend2+edge} 0)
 ven tmen_s 0 {vdd}
-vt0 tp0_s 0 pwl(0 {vdd} {tb} {vdd} {tb+edge} 0 {tc} 0 {tc+edge} {vdd})
-vt1 tp1_s 0 pwl(0 {vdd} {tb} {vdd} {tb+edge} 0 {tc} 0 {tc+edge} {vdd})
-vt2 tp2_s 0 pwl(0 0 {ta} 0 {ta+edge} {vdd} {tb} {vdd} {tb+edge} 0 {tc} 0 {tc+edge} {vdd})
-vt3 tp3_s 0 pwl(0 0 {ta} 0 {ta+edge} {vdd} {tb} {vdd} {tb+edge} 0 {tc} 0 {tc+edge} {vdd})
+vt0 tp0_s 0 pwl(0 {vdd} {tb} {vdd} {tb+edge} 0 {tc} 0 {tc+edge} {vdd}
++ {tb2} {vdd} {tb2+edge} 0 {tc2} 0 {tc2+edge} {vdd})
+vt1 tp1_s 0 pwl(0 {vdd} {tb} {vdd} {tb+edge} 0 {tc} 0 {tc+edge} {vdd}
++ {tb2} {vdd} {tb2+edge} 0 {tc2} 0 {tc2+edge} {vdd})
+vt2 tp2_s 0 pwl(0 0 {ta} 0 {ta+edge} {vdd} {tb} {vdd} {tb+edge} 0 {tc} 0 {tc+edge} {vdd}
++ {trst2} {vdd} {trst2+edge} 0 {ta2} 0 {ta2+edge} {vdd} {tb2} {vdd} {tb2+edge} 0 {tc2} 0 {tc2+edge} {vdd})
+vt3 tp3_s 0 pwl(0 0 {ta} 0 {ta+edge} {vdd} {tb} {vdd} {tb+edge} 0 {tc} 0 {tc+edge} {vdd}
++ {trst2} {vdd} {trst2+edge} 0 {ta2} 0 {ta2+edge} {vdd} {tb2} {vdd} {tb2+edge} 0 {tc2} 0 {tc2+edge} {vdd})
 rrst rst_s rst 100
 ren tmen_s tmen 100
 rt0 tp0_s tp0 100
@@ -37,10 +54,10 @@ xint1 vinp vinn vrefp vrefn vcmi v2p v2n g1p g1n v1p v1n yp yn tmen tp0 tp1 tp2 
 xota1 g1n g1p v1p v1n vcm vbp vbpc vbn vbnc p1 p1b p2 p2b vdd 0 ota1
 xint2 v1p v1n vcmi g2p g2n v2p v2n rst p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int2
 xota2 g2n g2p v2p v2n vcm vbp vbpc vbn vbnc p1 p1b p2 p2b vdd 0 ota2
-xsum vinp vinn v1p v1n v2p v2n vcmi tmen qp qn rs p1 p1b p1d p1db vdd 0 ffsum
+xsum sump sumn v1p v1n v2p v2n vcmi 0 qp qn rs p1 p1b p1d p1db vdd 0 ffsum
 xq qp qn vrefp vrefn lat yp yn dp dn vdd 0 quant
 
-.save v(v1p) v(v1n) v(p2) v(p1) v(yp) v(yn) v(clk)
+.save v(v1p) v(v1n) v(p2) v(p1) v(yp) v(yn) v(clk) v(lat) v(qp) v(qn)
 .tran 10p {tstop} 0 50p
 
 .control
@@ -51,9 +68,11 @@ let p2 = v(p2)
 let yp = v(yp)
 let yn = v(yn)
 let clk = v(clk)
+let lat = v(lat)
+let q = v(qp)-v(qn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata settle.txt clk p1 p2 v1 yp yn
+wrdata settle.txt clk p1 p2 v1 yp yn lat q
 .endc
 .end

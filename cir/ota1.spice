@@ -40,8 +40,14 @@ xmbl1 gp vbp vdd vdd sg13_lv_pmos w=28u l=0.5u ng=4
 xmbl2 gn vbp vdd vdd sg13_lv_pmos w=28u l=0.5u ng=4
 xmbc1 gp vbnc bp vss sg13_lv_nmos w=8u l=0.13u ng=2
 xmbc2 gn vbnc bn vss sg13_lv_nmos w=8u l=0.13u ng=2
-xmb1 bp fp vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2
-xmb2 bn fn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2
+* Each cs device is two 0.13 um devices in series, which keep the short-channel threshold
+* the folding node depends on and have 3.5 times the gate area of the single 1.5 um device
+* that was used first. Its threshold mismatch moves the folding node and, through the
+* pair's output resistance, made half of the input offset.
+xmb1 bp fp bsp vss sg13_lv_nmos w=2.6u l=0.13u ng=2
+xmb3 bsp fp vss vss sg13_lv_nmos w=2.6u l=0.13u ng=2
+xmb2 bn fn bsn vss sg13_lv_nmos w=2.6u l=0.13u ng=2
+xmb4 bsn fn vss vss sg13_lv_nmos w=2.6u l=0.13u ng=2
 
 * switched-capacitor common-mode feedback
 * The 200 ff sampling capacitors are refreshed to vcm and vbp in p2 and shared in p1, so

@@ -2,9 +2,13 @@ import numpy as np
 
 from meas import record, settle
 
-# cycles 31 and 32 after the clock starts carry the -FS and +FS steps
-STEP_CYCLES = (31, 32)
-EXPECTED = {31: 1, 32: -1}
+# each case steps -FS then +FS after opposite decisions, the near case deciding its second
+# step with the quantizer input just past the lower threshold
+CASES = {"large": (31, 32), "near": (38, 39)}
+EXPECTED = {31: 1, 32: -1, 38: 1, 39: -1}
+NEAR_CYCLE = 39
+# a decision made further than this past either nominal threshold is no near decision
+NEAR_LIMIT_MV = 55.0
 
 
 def analyse(columns, vdd):
@@ -15,15 +19,19 @@ def analyse(columns, vdd):
     p2_rise = record.crossings(time, p2, level, rising=True)
     p2_fall = record.crossings(time, p2, level, rising=False)
     p1_rise = record.crossings(time, record.column(columns, "p1"), level, rising=True)
+    lat_rise = record.crossings(time, record.column(columns, "lat"), level, rising=True)
     v1 = record.column(columns, "v1")
+    q = record.column(columns, "q")
     yp = record.column(columns, "yp")
     yn = record.column(columns, "yn")
-    if len(edges) < max(STEP_CYCLES) + 2:
+    y_rise = np.sort(np.concatenate([record.crossings(time, yp, level, rising=True),
+                                     record.crossings(time, yn, level, rising=True)]))
+    cycles = [cycle for pair in CASES.values() for cycle in pair]
+    if len(edges) < max(cycles) + 2:
         raise record.RecordError("record ends before the steps")
 
-    worst = None
     results = {}
-    for cycle in STEP_CYCLES:
+    for cycle in cycles:
         # p2 of a cycle starts in its second half and ends just after the next clock edge
         start = p2_rise[(p2_rise > edges[cycle]) & (p2_rise < edges[cycle + 1])]
         if len(start) != 1:
@@ -31,9 +39,15 @@ def analyse(columns, vdd):
         end = p2_fall[p2_fall > start[0]][:1]
         if len(end) != 1 or end[0] > start[0] + 0.75 * (edges[cycle + 1] - edges[cycle]):
             raise record.RecordError(f"p2 of cycle {cycle} does not end")
-        # the decision applied during this p2
+        # the decision applied during this p2, its input and its time from the latch
         middle = (start[0] + end[0]) / 2
         decision = int(np.interp(middle, time, yp) > level) - int(np.interp(middle, time, yn) > level)
+        latch = lat_rise[(lat_rise > edges[cycle]) & (lat_rise < start[0])]
+        if len(latch) != 1:
+            raise record.RecordError(f"cycle {cycle} has no single latch edge before its p2")
+        decided = y_rise[(y_rise > latch[0]) & (y_rise < end[0])][:1]
+        decide_ns = (decided[0] - latch[0]) * 1e9 if len(decided) else np.nan
+        input_mv = float(np.interp(latch[0], time, q)) * 1e3
         time_ns, step = settle.settle_time(time, v1, start[0], end[0] - 0.05e-9)
         # the summer's p1 kick, as the largest move of v1 in the first 2 ns of the next p1,
         # and what is left of it as that p1 ends
@@ -44,22 +58,38 @@ def analyse(columns, vdd):
         before = np.interp(kick_start[0], time, v1)
         kick = np.abs(v1[(time >= kick_start[0]) & (time <= kick_start[0] + 2e-9)] - before)
         residual = np.interp(p1_end, time, v1) - before
-        results[cycle] = (time_ns * 1e9, step, decision, float(np.max(kick)) * 1e3, residual * 1e3)
-        if worst is None or time_ns * 1e9 > worst:
-            worst = time_ns * 1e9
+        results[cycle] = {"settle_ns": time_ns * 1e9, "step": step, "decision": decision,
+                          "decide_ns": decide_ns, "input_mv": input_mv,
+                          "kick_mv": float(np.max(kick)) * 1e3, "residual_mv": residual * 1e3}
+    worst = {name: max(results[cycle]["settle_ns"] for cycle in pair) for name, pair in CASES.items()}
     return worst, results
+
+
+def check(results):
+    for cycle, expected in EXPECTED.items():
+        if results[cycle]["decision"] != expected:
+            raise record.RecordError(f"cycle {cycle} applied y = {results[cycle]['decision']}, expected {expected}")
+    for cycle, values in results.items():
+        if not np.isfinite(values["decide_ns"]):
+            raise record.RecordError(f"no decision edge in cycle {cycle}")
+    if abs(results[NEAR_CYCLE]["input_mv"]) > NEAR_LIMIT_MV:
+        raise record.RecordError(f"the near decision saw {results[NEAR_CYCLE]['input_mv']:.1f} mV")
 
 
 def main():
     columns = record.read_wrdata(record.run_folder() / "settle.txt")
     worst, results = analyse(columns, record.supply())
-    for cycle, (time_ns, step, decision, kick_mv, residual_mv) in results.items():
-        if decision != EXPECTED[cycle]:
-            raise record.RecordError(f"cycle {cycle} applied y = {decision}, expected {EXPECTED[cycle]}")
-        record.emit(f"step{cycle}_v", step)
-        record.emit(f"kick{cycle}_mv", kick_mv)
-        record.emit(f"kick{cycle}_residual_mv", residual_mv)
-    record.emit("settle_ns", worst)
+    check(results)
+    for cycle, values in results.items():
+        record.emit(f"step{cycle}_v", values["step"])
+        record.emit(f"settle{cycle}_ns", values["settle_ns"])
+        record.emit(f"decide{cycle}_ns", values["decide_ns"])
+        record.emit(f"input{cycle}_mv", values["input_mv"])
+        record.emit(f"kick{cycle}_mv", values["kick_mv"])
+        record.emit(f"kick{cycle}_residual_mv", values["residual_mv"])
+    record.emit("settle_large_ns", worst["large"])
+    record.emit("settle_near_ns", worst["near"])
+    record.emit("settle_ns", max(worst.values()))
 
 
 if __name__ == "__main__":

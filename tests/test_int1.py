@@ -6,53 +6,81 @@ from meas import int1, record
 VDD = 1.2
 PERIOD = 1 / 48e6
 STEP = 20e-12
+LEVELS = {31: -0.25, 32: 0.25, 38: -0.25, 39: 0.25}
 
 
-def synthetic(tau=1e-9, swap=False):
-    """Clocks and v1 of the settling bench: v1 steps by -0.5 V in cycle 31 and +0.5 V in cycle 32."""
-    cycles = 35
+def synthetic(taus=None, decide=None, near_mv=-50.0, swap=False):
+    """Clocks, decisions and v1 of the settling bench, v1 stepping by 0.5 V in each step cycle."""
+    taus = {cycle: 1e-9 for cycle in LEVELS} | (taus or {})
+    decide = {cycle: 1e-9 for cycle in LEVELS} | (decide or {})
+    cycles = 42
     # the clock starts low, so its first rising edge is cycle 0
     time = np.arange(-0.25 * PERIOD, cycles * PERIOD, STEP)
     phase = (time % PERIOD) / PERIOD
     cycle = np.floor(time / PERIOD).astype(int)
     p1 = np.where((phase > 0.02) & (phase < 0.48), VDD, 0.0)
     p2 = np.where((phase > 0.52) & (phase < 0.98), VDD, 0.0)
+    lat = np.where((phase > 0.49) & (phase < 0.99), VDD, 0.0)
     clk = np.where(phase < 0.5, VDD, 0.0)
-    levels = {31: -0.25, 32: 0.25}
     v1 = np.full_like(time, 0.25)
-    for k, level in levels.items():
+    previous = 0.25
+    for k, level in LEVELS.items():
         start = (k + 0.52) * PERIOD
-        previous = 0.25 if k == 31 else -0.25
         after = time >= start
-        v1[after] = level + (previous - level) * np.exp(-(time[after] - start) / tau)
-    yp = np.where((cycle == 31) & (phase > 0.5), VDD, 0.0)
-    yn = np.where((cycle == 32) & (phase > 0.5), VDD, 0.0)
+        v1[after] = level + (previous - level) * np.exp(-(time[after] - start) / taus[k])
+        previous = level
+    yp = np.zeros_like(time)
+    yn = np.zeros_like(time)
+    q = np.where(cycle % 2 == 0, 0.2, -0.2)
+    for k in LEVELS:
+        on = (cycle == k) & (time > (k + 0.49) * PERIOD + decide[k]) & (phase > 0.49)
+        if LEVELS[k] < 0:
+            yp[on] = VDD
+        else:
+            yn[on] = VDD
+    q[cycle == int1.NEAR_CYCLE] = near_mv * 1e-3
     if swap:
         yp, yn = yn, yp
-    return {"time": time, "clk": clk, "p1": p1, "p2": p2, "v1": v1, "yp": yp, "yn": yn}
+    return {"time": time, "clk": clk, "p1": p1, "p2": p2, "lat": lat, "q": q, "v1": v1, "yp": yp, "yn": yn}
 
 
 def test_first_order_settling_reads_its_time_constants():
-    worst, results = int1.analyse(synthetic(tau=1e-9), VDD)
+    worst, results = int1.analyse(synthetic(), VDD)
     # 0.1% of the step is reached after ln(1000) time constants, read against the value at the end of p2
-    assert abs(worst - 6.91) < 0.1
-    assert results[31][2] == 1 and results[32][2] == -1
-    assert results[31][1] < -0.49 and results[32][1] > 0.49
+    assert abs(worst["large"] - 6.91) < 0.1 and abs(worst["near"] - 6.91) < 0.1
+    int1.check(results)
+    assert results[31]["step"] < -0.49 and results[32]["step"] > 0.49
 
 
-def test_slower_step_is_the_worst_in_either_cycle():
-    fast, _ = int1.analyse(synthetic(tau=0.5e-9), VDD)
-    slow, _ = int1.analyse(synthetic(tau=1e-9), VDD)
-    assert 1.8 < slow / fast < 2.2
+def test_each_case_takes_its_slower_step_in_either_order():
+    worst, _ = int1.analyse(synthetic(taus={39: 1e-9, 31: 0.5e-9, 32: 0.5e-9, 38: 0.5e-9}), VDD)
+    assert 1.8 < worst["near"] / worst["large"] < 2.2
+    worst, _ = int1.analyse(synthetic(taus={32: 1e-9, 31: 0.5e-9, 38: 0.5e-9, 39: 0.5e-9}), VDD)
+    assert 1.8 < worst["large"] / worst["near"] < 2.2
 
 
-def test_decisions_are_read_with_their_sign():
+def test_decision_time_and_input_are_read():
+    _, results = int1.analyse(synthetic(decide={39: 1.6e-9}), VDD)
+    assert abs(results[39]["decide_ns"] - 1.6) < 0.05
+    assert abs(results[32]["decide_ns"] - 1.0) < 0.05
+    assert abs(results[39]["input_mv"] + 50.0) < 0.5
+
+
+def test_swapped_decisions_fail():
     _, results = int1.analyse(synthetic(swap=True), VDD)
-    assert results[31][2] == -1 and results[32][2] == 1
+    assert results[31]["decision"] == -1
+    with pytest.raises(record.RecordError):
+        int1.check(results)
+
+
+def test_near_decision_far_from_threshold_fails():
+    _, results = int1.analyse(synthetic(near_mv=-120.0), VDD)
+    with pytest.raises(record.RecordError):
+        int1.check(results)
 
 
 def test_short_record_fails():
     columns = synthetic()
-    cut = int(32.6 * PERIOD / STEP)
+    cut = int(39.6 * PERIOD / STEP)
     with pytest.raises(record.RecordError):
         int1.analyse({name: values[:cut] for name, values in columns.items()}, VDD)
