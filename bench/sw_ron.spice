@@ -79,6 +79,14 @@ xtsa vin tsa vdd vss vdd vss swtgsmall
 xtsb vin tsb vdd vss vdd vss swtgsmall
 its tsb vss pwl(0 0 {tramp} 1u)
 
+* ota1 cmfb transmission gate, with an unloaded twin
+xcfan vin vdd cfa vss sg13_lv_nmos w=8u l=0.13u ng=2
+xcfap vin vss cfa vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xcfbn vin vdd cfb vss sg13_lv_nmos w=8u l=0.13u ng=2
+xcfbp vin vss cfb vdd sg13_lv_pmos w=16u l=0.13u ng=4
+icf cfb vss pwl(0 0 {tramp} 1u)
+.save cfa cfb
+
 * cs1 unit ramped at 0.1 v/ns for its capacitance
 vcu cu 0 pwl(0 0 10n 1 20n 1)
 xcu cu 0 cap_cmim w=9.075u l=9.075u
@@ -153,6 +161,31 @@ let cunit = -icu/0.1e9
 let cunit_ff = cunit/1f
 let tau = bsw_worst*1k*cunit/1n
 let tau4 = bsw4_worst*1k*cunit/1n
+
+* ota1 cmfb gate between 0.45 and 0.65 v, the levels of vbp, ctl, vcm and the outputs
+let cmfb_worst = 0
+let k = 3
+while k < 8
+  let tk = 200n + k*tper + 8.5n
+  let ca = -1
+  let cb = -1
+  meas tran ca find v(cfa) at=$&tk
+  meas tran cb find v(cfb) at=$&tk
+  if (ca < 0) | (cb < 0)
+    let ok = 0
+  end
+  let rc = (ca - cb)/1u/1k
+  if rc > cmfb_worst
+    let cmfb_worst = rc
+  end
+  let k = k + 1
+end
+* two gates in series refresh a 5.2 um cmim, scaled from the measured cs1 unit
+let tau_cmfb = 2*cmfb_worst*1k*cunit*(5.2*5.2)/(9.075*9.075)/1n
+if ok
+  echo ron_cmfb_kohm = $&cmfb_worst
+  echo tau_cmfb_ns = $&tau_cmfb
+end
 
 if ok
   echo ron_bsw_kohm = $&bsw_worst

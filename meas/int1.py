@@ -7,6 +7,10 @@ from meas import record, settle
 CASES = {"large": (31, 32), "near": (38, 39)}
 EXPECTED = {31: 1, 32: -1, 38: 1, 39: -1}
 NEAR_CYCLE = 39
+# The final value is read this long before the 50% fall of p2, ahead of its falling edge. At the
+# slow corners the edge starts 0.07 to 0.13 ns before that point, and the summing-node switches
+# then step v1 by up to 0.1% of a full step.
+FINAL_LEAD = 0.2e-9
 # a decision made further than this past either nominal threshold is no near decision
 NEAR_LIMIT_MV = 55.0
 
@@ -48,7 +52,7 @@ def analyse(columns, vdd):
         decided = y_rise[(y_rise > latch[0]) & (y_rise < end[0])][:1]
         decide_ns = (decided[0] - latch[0]) * 1e9 if len(decided) else np.nan
         input_mv = float(np.interp(latch[0], time, q)) * 1e3
-        time_ns, step = settle.settle_time(time, v1, start[0], end[0] - 0.05e-9)
+        time_ns, step = settle.settle_time(time, v1, start[0], end[0] - FINAL_LEAD)
         # the summer's p1 kick, as the largest move of v1 in the first 2 ns of the next p1,
         # and what is left of it as that p1 ends
         kick_start = p1_rise[p1_rise > end[0]]

@@ -9,7 +9,7 @@ STEP = 20e-12
 LEVELS = {31: -0.25, 32: 0.25, 38: -0.25, 39: 0.25}
 
 
-def synthetic(taus=None, decide=None, near_mv=-50.0, swap=False):
+def synthetic(taus=None, decide=None, near_mv=-50.0, swap=False, glitch=0.0):
     """Clocks, decisions and v1 of the settling bench, v1 stepping by 0.5 V in each step cycle."""
     taus = {cycle: 1e-9 for cycle in LEVELS} | (taus or {})
     decide = {cycle: 1e-9 for cycle in LEVELS} | (decide or {})
@@ -19,7 +19,8 @@ def synthetic(taus=None, decide=None, near_mv=-50.0, swap=False):
     phase = (time % PERIOD) / PERIOD
     cycle = np.floor(time / PERIOD).astype(int)
     p1 = np.where((phase > 0.02) & (phase < 0.48), VDD, 0.0)
-    p2 = np.where((phase > 0.52) & (phase < 0.98), VDD, 0.0)
+    # p2 falls over 0.01 of a period (0.2 ns), as it does at the slow corners
+    p2 = VDD * np.clip(np.minimum((phase - 0.518) / 0.002, (0.98 - phase) / 0.01), 0, 1)
     lat = np.where((phase > 0.49) & (phase < 0.99), VDD, 0.0)
     clk = np.where(phase < 0.5, VDD, 0.0)
     v1 = np.full_like(time, 0.25)
@@ -29,6 +30,8 @@ def synthetic(taus=None, decide=None, near_mv=-50.0, swap=False):
         after = time >= start
         v1[after] = level + (previous - level) * np.exp(-(time[after] - start) / taus[k])
         previous = level
+    # v1 steps as the summing-node switches open during the fall of p2
+    v1 += glitch * ((phase > 0.971) & (phase < 0.99))
     yp = np.zeros_like(time)
     yn = np.zeros_like(time)
     q = np.where(cycle % 2 == 0, 0.2, -0.2)
@@ -46,10 +49,16 @@ def synthetic(taus=None, decide=None, near_mv=-50.0, swap=False):
 
 def test_first_order_settling_reads_its_time_constants():
     worst, results = int1.analyse(synthetic(), VDD)
-    # 0.1% of the step is reached after ln(1000) time constants, read against the value at the end of p2
-    assert abs(worst["large"] - 6.91) < 0.1 and abs(worst["near"] - 6.91) < 0.1
+    # 0.1% of the step is reached near ln(1000) time constants, read against the value as p2 starts to fall
+    assert abs(worst["large"] - 6.85) < 0.1 and abs(worst["near"] - 6.85) < 0.1
     int1.check(results)
     assert results[31]["step"] < -0.49 and results[32]["step"] > 0.49
+
+
+def test_step_while_p2_falls_is_outside_the_window():
+    clean, _ = int1.analyse(synthetic(), VDD)
+    kicked, _ = int1.analyse(synthetic(glitch=2e-3), VDD)
+    assert abs(kicked["large"] - clean["large"]) < 0.05 and abs(kicked["near"] - 6.85) < 0.1
 
 
 def test_each_case_takes_its_slower_step_in_either_order():

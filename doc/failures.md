@@ -21,6 +21,17 @@ Each entry is a failure met while designing, with its cause and its fix.
   withholds its figures when any point misses its swing by more than 1 mV.
 - **Gate leakage on the CMFB bias path.** Biasing the control node through 1 Tohm in the gain bench left about
   20 mV of error from PMOS gate leakage. 100 Mohm fixed it.
+- **Booster loops read by two voltage ratios.** Reading each booster loop as the product of two voltage ratios
+  under current injection, gate to folding node and back, gave 75 degrees at 274 MHz for OTA1 at tt, and with the
+  follower output in place of the folding node 61 degrees, against 71 degrees at 617 MHz from a Tian probe at the
+  booster output. The cascode's gate capacitance couples the two ratios. The loop benches now move the cascode
+  gates onto their own nets in a copy of the netlist and insert Tian probes there.
+- **Booster offset.** The first offset run read a sigma of 1.24 mV against 1 mV. The booster's common-source device
+  (1.5/0.13 um, about 9 mV threshold sigma) moves the folding node, and the input pair's output resistance turns
+  that into 0.08 mV at the input per mV, half of the total. A longer device lowered the folding node to 0.15 V,
+  because the short device's higher threshold sets that level. Two 2.6/0.13 um devices in series read 1.0 mV
+  and with OTA1 scaled by 1.2 still 1.02 mV. The device is now three 3.9/0.13 um devices in series, which hold
+  the folding node at 0.22 to 0.23 V over the corners with 7.8 times the area, and the sigma reads 0.82 mV.
 - **ngspice control vectors.** Vectors made with `let` are lost when the next analysis starts, and `set gmin`
   collides with the simulator option of that name. The benches keep such values in string variables.
 
@@ -95,6 +106,18 @@ Each entry is a failure met while designing, with its cause and its fix.
 - **Both held decisions high at power-up.** At ss_cold the two SR latches of the quantizer came up set before the
   first clock, and the test-mode script refused the whole record. The logic is in reset then, so the script now
   judges dp and dn together only inside the summing window, as the logic does.
+- **Settling tail from the end of the window.** At ss_hot the first integrator seemed to slow from 0.95 ns to 1.2
+  to 1.6 ns after 7 ns, which looked like a booster doublet. Its decay after the slewing is one time constant
+  (0.94 ns at ss_hot, fits from 3 to 6 ns into p2 agree within 0.01 ns). The settling script read the final value
+  0.05 ns before the 50% fall of p2, but at the slow corners p2 starts to fall 0.07 to 0.13 ns before that point,
+  and the summing-node switches then step v1 by up to 0.1% of the step. Against that shifted value the error
+  decayed toward an offset. The final value is now read 0.2 ns before the 50% fall, which gave 8.05 ns at ss_hot
+  and 7.69 ns at ss_cold for the same runs, against 8.40 and 8.30 ns. Ideal references took 0.05 ns off at ss_hot
+  and an ideal common-mode loop 0.08 ns, so neither the reference and DAC settling nor the common mode is the cause.
+  OTA1's main devices were then scaled by 1.2 at the same densities.
+- **CMFB refresh slower than the phase.** The 2/4 um transmission gates measured 31 to 44 kohm at ss_cold, so the
+  200 fF sampling capacitors took 9 to 16 ns against a 10 ns phase. The gates are 8/16 um and the capacitors 40
+  fF, which gives 0.9 ns at ss_cold. The larger gates slow the fall of p2 by about 15 ps at the slow corners.
 - **Per-cycle reset too slow at ss_cold.** The input-tracking bench reset both integrators in every p1 and read v1
   at the end of p2, which missed at ss_cold (40.6 dB, a 14% gain error). The reset transmission gate measures
   7 kohm at ss_cold, so it cannot clear Ci1 in the 6 ns it gets. The bench now reads the move of v1 across p2, which
