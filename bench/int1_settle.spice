@@ -12,9 +12,10 @@ runreso first integrator settling after an opposite decision
 .param td2={tclk0+39.5*period+3n}
 .param tstop={tclk0+41.5*period}
 
-* Only the summer sees this input, at zero but in cycle 39, where it pulls the quantizer
-* input a few mV past the lower threshold so the comparator decides slowly before the
-* largest step. int1 keeps its input switches off and takes its steps from the taps.
+* Only the summer sees this input, with its tm_en held low. It is zero but in cycle 39, where
+* it pulls the quantizer input a few mV past the lower threshold, so the comparator decides
+* slowly before the largest step. int1 keeps its input switches off and takes its steps from
+* the taps.
 .param xnear=0.106
 
 * bench
