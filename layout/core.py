@@ -1,0 +1,411 @@
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "layout"
+
+# layers
+ACTIV = (1, 0)
+POLY = (5, 0)
+CONT = (6, 0)
+NWELL = (31, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+PIN = {5: (67, 2)}
+TEXT = {5: (67, 25)}
+
+# pitches
+STUB = 0.6
+TRACK = 0.7
+TRUNK = 1.0
+DEVICE_GAP = 5.0
+CAP_GAP = 4.5
+ROW_WIDTH = 110.0
+
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim"}
+
+
+def value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+0-9.e]+)([a-z]*)", text.lower())
+    number = float(match.group(1))
+    return number * scale.get(match.group(2)[:1], 1.0) if match.group(2) else number
+
+
+def read_subckts(path, found=None):
+    found = {} if found is None else found
+    name = None
+    for raw in Path(path).read_text().splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        key = words[0].lower()
+        if key == ".include":
+            read_subckts(Path(path).parent / words[1].strip("\"'"), found)
+        elif key == ".subckt":
+            name = words[1]
+            found[name] = {"ports": words[2:], "lines": []}
+        elif key == ".ends":
+            name = None
+        elif name:
+            found[name]["lines"].append(words)
+    return found
+
+
+def flatten(subckts, cell, prefix="", nets=None):
+    """Devices of a cell with its own and its sub-cells' instances, nets named at the top."""
+    ports = subckts[cell]["ports"]
+    nets = nets or {port: port for port in ports}
+    devices = []
+    for words in subckts[cell]["lines"]:
+        if not words[0].lower().startswith("x"):
+            continue
+        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        pins = [word for word in words[1:] if "=" not in word]
+        model = pins.pop()
+        local = [nets.get(pin, prefix + pin) for pin in pins]
+        name = prefix + words[0]
+        if model in MODELS:
+            devices.append({"name": name, "kind": MODELS[model], "pins": local,
+                            "w": params["w"], "l": params["l"], "ng": int(params.get("ng", 1))})
+        else:
+            inner = dict(zip(subckts[model]["ports"], local))
+            devices += flatten(subckts, model, name + "_", inner)
+    return devices
+
+
+def split(device, parts):
+    """One device drawn as parts in parallel, each with its share of the fingers."""
+    assert device["ng"] % parts == 0, device["name"]
+    width = value(device["w"]) / parts * 1e6
+    return [dict(device, name=f"{device['name']}_{k}", w=f"{width:g}u", ng=device["ng"] // parts)
+            for k in range(parts)]
+
+
+def dummy(device, net):
+    width = value(device["w"]) / device["ng"] * 1e6
+    return dict(device, name=device["name"] + "_dummy", w=f"{width:g}u", ng=1, pins=[net] * 4)
+
+
+def pcell_key(device):
+    if device["kind"] == "cmim":
+        return f"cmim_{device['w']}_{device['l']}".replace(".", "p")
+    return f"{device['kind']}_{device['w']}_{device['l']}_{device['ng']}".replace(".", "p")
+
+
+# pcells, run under klayout's python one at a time
+
+def make_pcells(request, target):
+    pdk = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+    sys.path += [pdk, pdk + "/pycell4klayout-api/source/python"]
+    import klayout.db as db
+    import sg13g2_pycell_lib  # noqa: F401
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for key, (kind, params) in json.loads(Path(request).read_text()).items():
+        cell = layout.create_cell(kind, "SG13_dev", params)
+        if cell is None:
+            sys.exit(f"no pcell for {kind} {params}")
+        holder = layout.create_cell(key)
+        holder.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+        holder.flatten(True)
+    layout.write(target)
+
+
+# drawing
+
+def snap(x):
+    return round(x / 0.005) * 0.005
+
+
+class Sheet:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def via(self, level, x, y):
+        """Via from metal level to level + 1 with pads on both."""
+        x, y = snap(x), snap(y)
+        if level == 5:
+            self.box(VIA[5], x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+            self.box(METAL[5], x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+            self.box(METAL[6], x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+            return
+        self.box(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        for metal in (level, level + 1):
+            self.box(METAL[metal], x - 0.195, y - 0.195, x + 0.195, y + 0.195)
+
+    def vline(self, level, x, y0, y1, width=0.3):
+        self.box(METAL[level], x - width / 2, min(y0, y1) - width / 2, x + width / 2, max(y0, y1) + width / 2)
+
+    def hline(self, level, y, x0, x1, width=0.3):
+        self.box(METAL[level], min(x0, x1) - width / 2, y - width / 2, max(x0, x1) + width / 2, y + width / 2)
+
+
+def outline(cell, layer):
+    boxes = [p.bounding_box() for p in cell.get_polygons(layer=layer[0], datatype=layer[1])]
+    return boxes
+
+
+class Device:
+    """A placed pcell and the terminals it offers to the stubs above it."""
+
+    def __init__(self, spec, library):
+        self.spec = spec
+        self.cell = library[pcell_key(spec)]
+        self.kind = spec["kind"]
+        if self.kind == "cmim":
+            side = value(spec["w"]) * 1e6
+            self.left, self.bottom = -0.6, -0.6
+            self.right, self.top = side + 0.6 + 2.2, side + 0.6
+            self.width = self.right - self.left
+            return
+        activ = max(outline(self.cell, ACTIV), key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
+        self.finger = activ[1][1] - activ[0][1]
+        strips = {}
+        for (x0, y0), (x1, y1) in outline(self.cell, METAL[1]):
+            if y1 - y0 > 0.9 * self.finger:
+                strips[round((x0 + x1) / 2, 3)] = (x0, x1)
+        self.strips = sorted(strips)
+        gates = {}
+        for (x0, y0), (x1, y1) in outline(self.cell, POLY):
+            gates[round(x0, 3)] = (x0, x1)
+        self.gates = [gates[k] for k in sorted(gates)]
+        self.activ_right = activ[1][0]
+        if self.kind == "pmos":
+            self.left, self.right = -3.5, self.activ_right + 4.9
+            self.bottom, self.top = -1.5, max(self.finger + 0.5, 2.5)
+        else:
+            self.left, self.right = -2.6, self.activ_right + 2.3
+            self.bottom, self.top = -0.8, self.finger + 0.5
+        self.width = self.right - self.left
+
+    def draw(self, sheet, x, y):
+        """Draw at origin (x, y) and return the terminals as (net, x, y, metal level)."""
+        sheet.cell.add(gdstk.Reference(self.cell, (snap(x), snap(y))))
+        pins = self.spec["pins"]
+        if self.kind == "cmim":
+            return self.draw_cmim(sheet, x, y, pins)
+        drain, gate, source, bulk = pins
+        finger = self.finger
+        right = x + self.activ_right
+        stub_s, stub_d, stub_g = right + 0.5, right + 1.15, right + 1.8
+
+        # source strips down to their bus, drains on a bus over the fingers
+        bus_s, bus_d = y - 0.6, y + finger / 2
+        for k, strip in enumerate(self.strips):
+            cx = x + strip
+            if k % 2 == 0:
+                sheet.box(METAL[1], cx - 0.08, bus_s - 0.155, cx + 0.08, y + 0.05)
+                sheet.box(METAL[1], cx - 0.105, bus_s - 0.155, cx + 0.105, bus_s + 0.155)
+                sheet.box(VIA[1], cx - 0.095, bus_s - 0.095, cx + 0.095, bus_s + 0.095)
+            else:
+                sheet.box(METAL[1], cx - 0.105, bus_d - 0.155, cx + 0.105, bus_d + 0.155)
+                sheet.box(VIA[1], cx - 0.095, bus_d - 0.095, cx + 0.095, bus_d + 0.095)
+        sheet.hline(2, bus_s, x + self.strips[0], stub_s)
+        sheet.hline(2, bus_d, x + self.strips[1], stub_d)
+
+        # gates joined in poly above the fingers
+        bar = y + finger + 0.33
+        sheet.box(POLY, x + self.gates[0][0] - 0.1, bar - 0.15, x + self.gates[-1][1] + 0.1, bar + 0.15)
+        for x0, x1 in self.gates:
+            cx = x + (x0 + x1) / 2
+            sheet.box(CONT, cx - 0.08, bar - 0.08, cx + 0.08, bar + 0.08)
+        sheet.box(METAL[1], x + self.gates[0][0] - 0.1, bar - 0.13, stub_g + 0.15, bar + 0.13)
+        sheet.via(1, stub_g, bar)
+
+        # substrate tap on the left, well taps at both ends
+        terminals = [(source, stub_s, bus_s, 2), (drain, stub_d, bus_d, 2), (gate, stub_g, bar, 2)]
+        if self.kind == "nmos":
+            taps = [x - 2.0]
+            sheet.cell.add(gdstk.Reference(self.taps["ptap1_tap"], (snap(x - 2.0), snap(y))))
+        else:
+            taps = [x - 2.0, right + 2.4]
+            for tx in taps:
+                sheet.cell.add(gdstk.Reference(self.taps["ntap1_tap"], (snap(tx), snap(y))))
+            # a well a micron wider than the taps' buried layer all round, so the one the deck derives
+            # from the well covers it and leaves no narrow step
+            sheet.box(NWELL, x - 3.3, y - 1.3, right + 3.7, y + max(finger + 0.31, 2.3))
+        for tx in taps:
+            sheet.via(1, tx + 0.5, y + 0.5)
+            terminals.append((bulk, tx + 0.5, y + 0.5, 2))
+        return terminals
+
+    def draw_cmim(self, sheet, x, y, pins):
+        top_net, bottom_net = pins
+        side = value(self.spec["w"]) * 1e6
+        plate = x + side + 0.6
+
+        # bottom plate down from its margin
+        bottom = (plate - 0.3, y - 0.3)
+        sheet.via(4, *bottom)
+        sheet.via(3, *bottom)
+
+        # top plate out to the right and down
+        # A plate under 2.25 um is covered whole at the inset of the large ones, since the pcell
+        # draws its top metal narrower than TM1.a there.
+        exit_x = snap(plate + 0.75)
+        length = value(self.spec["l"]) * 1e6
+        mid = snap(y + length / 2)
+        low, high = (y + 0.125, y + length - 0.125) if length < 2.25 else (mid - 0.82, mid + 0.82)
+        sheet.box(METAL[6], x + (0.125 if length < 2.25 else side / 2), low, exit_x + 0.82, high)
+        sheet.box(VIA[5], exit_x - 0.21, mid - 0.21, exit_x + 0.21, mid + 0.21)
+        sheet.box(METAL[5], exit_x - 0.31, mid - 0.31, exit_x + 0.31, mid + 0.31)
+        sheet.via(4, exit_x, mid)
+        sheet.via(3, exit_x, mid)
+        return [(bottom_net, bottom[0], bottom[1], 3), (top_net, exit_x, mid, 3)]
+
+
+def draw_cell(name, rows, labels, ports):
+    """Rows of devices, a channel of tracks above each row, and a trunk for every net."""
+    cell = gdstk.Cell(name)
+    sheet = Sheet(cell)
+    y = 0.0
+    channels = []
+    for row in rows:
+        y -= min(device.bottom for device in row)
+        x = 0.0
+        terminals = []
+        for device in row:
+            x -= device.left
+            terminals += device.draw(sheet, x, y)
+            x += device.right + (CAP_GAP if device.kind == "cmim" else DEVICE_GAP)
+        row_top = y + max(device.top for device in row)
+
+        # stubs up into the channel
+        nets = sorted({net for net, *_ in terminals}, key=lambda n: min(t[1] for t in terminals if t[0] == n))
+        base = row_top + 1.0
+        track = {net: base + k * TRACK for k, net in enumerate(nets)}
+        for net, tx, ty, level in terminals:
+            if level == 2:
+                sheet.via(2, tx, ty)
+            sheet.vline(3, tx, ty, track[net])
+            sheet.via(3, tx, track[net])
+        channels.append((x, track, terminals))
+        y = base + len(nets) * TRACK + 1.0
+
+    # tracks out to the trunks
+    width = max(x for x, *_ in channels)
+    every = sorted({net for _, track, _ in channels for net in track})
+    trunk = {net: width + 2.0 + k * TRUNK for k, net in enumerate(every)}
+    for _, track, terminals in channels:
+        for net, ty in track.items():
+            start = min(t[1] for t in terminals if t[0] == net)
+            sheet.hline(4, ty, start, trunk[net])
+            sheet.via(4, trunk[net], ty)
+    for net in every:
+        ys = [track[net] for _, track, _ in channels if net in track]
+        sheet.vline(5, trunk[net], min(ys), max(ys), width=0.4)
+        if net in labels:
+            middle = (min(ys) + max(ys)) / 2
+            sheet.box(PIN[5], trunk[net] - 0.2, min(ys) - 0.2, trunk[net] + 0.2, max(ys) + 0.2)
+            cell.add(gdstk.Label(net, (snap(trunk[net]), snap(middle)), layer=TEXT[5][0], texttype=TEXT[5][1]))
+
+    # ports that no device here uses still get a labelled pad
+    spare = [net for net in sorted(labels) if net not in trunk and net in ports]
+    top = max(track for _, tracks, _ in channels for track in tracks.values())
+    for k, net in enumerate(spare):
+        x = width + 2.0 + (len(every) + k) * TRUNK
+        sheet.vline(5, x, top - 2.0, top, width=0.4)
+        sheet.box(PIN[5], x - 0.2, top - 2.2, x + 0.2, top + 0.2)
+        cell.add(gdstk.Label(net, (snap(x), snap(top - 1.0)), layer=TEXT[5][0], texttype=TEXT[5][1]))
+    return cell
+
+
+def pack(devices, width=ROW_WIDTH):
+    rows, row, used = [], [], 0.0
+    for device in devices:
+        if row and used + device.width > width:
+            rows.append(row)
+            row, used = [], 0.0
+        row.append(device)
+        used += device.width + DEVICE_GAP
+    return rows + ([row] if row else [])
+
+
+def ota1_plan(devices):
+    named = {d["name"]: d for d in devices}
+    pair = split(named["xm1"], 2) + split(named["xm2"], 2)
+    edge = dummy(named["xm1"], "vdd")
+    centroid = [[edge, pair[0], pair[2], edge], [edge, pair[3], pair[1], edge]]
+    rest = [d for d in devices if d["name"] not in ("xm1", "xm2")]
+    return centroid, rest
+
+
+def int1_plan(devices):
+    named = {d["name"]: d for d in devices}
+    a = ["xcip{}", "xcsp{}", "xcin{}", "xcin{}", "xcsn{}", "xcip{}"]
+    b = ["xcin{}", "xcsn{}", "xcip{}", "xcip{}", "xcsp{}", "xcin{}"]
+    count = {}
+    array = []
+    for pattern in (a, b, b, a):
+        row = []
+        for stem in pattern:
+            k = count.get(stem, 0)
+            count[stem] = k + 1
+            row.append(named[stem.format(k)])
+        array.append(row)
+    array[-1] += [named["xcgp"], named["xcgn"]]
+    used = {d["name"] for row in array for d in row}
+    return array, [d for d in devices if d["name"] not in used]
+
+
+def build(cell_name, subckts, plan):
+    devices = flatten(subckts, cell_name)
+    fixed, rest = plan(devices)
+    specs = [d for row in fixed for d in row] + rest
+    return devices, fixed, rest, specs
+
+
+def main():
+    BUILD.mkdir(parents=True, exist_ok=True)
+    subckts = {}
+    for name in ("ota1", "int1"):
+        read_subckts(ROOT / "cir" / f"{name}.spice", subckts)
+    jobs = {"ota1": build("ota1", subckts, ota1_plan), "int1": build("int1", subckts, int1_plan)}
+
+    # one klayout run makes every pcell the cells use
+    request = {pcell_key(d): (d["kind"], {"w": d["w"], "l": d["l"]} if d["kind"] == "cmim"
+                              else {"w": d["w"], "l": d["l"], "ng": d["ng"]})
+               for _, _, _, specs in jobs.values() for d in specs}
+    request["ntap1_tap"] = ("ntap1", {"w": "1u", "l": "1u"})
+    request["ptap1_tap"] = ("ptap1", {"w": "1u", "l": "1u"})
+    (BUILD / "pcells.json").write_text(json.dumps(request, indent=1))
+    python = os.environ.get("PYTHON_EXE", "python3")
+    subprocess.run([python, __file__, "--pcells", str(BUILD / "pcells.json"), str(BUILD / "pcells.gds")],
+                   check=True)
+    pcells = gdstk.read_gds(str(BUILD / "pcells.gds"), unit=1e-6)
+    library = {cell.name: cell for cell in pcells.cells}
+    Device.taps = library
+
+    for name, (devices, fixed, rest, _) in jobs.items():
+        placed_fixed = [[Device(d, library) for d in row] for row in fixed]
+        caps = [Device(d, library) for d in rest if d["kind"] == "cmim"]
+        pmos = [Device(d, library) for d in rest if d["kind"] == "pmos"]
+        nmos = [Device(d, library) for d in rest if d["kind"] == "nmos"]
+        rows = pack(nmos) + placed_fixed + pack(pmos) + pack(caps)
+        labels = {net for d in devices for net in d["pins"] if "_" not in net or net in subckts[name]["ports"]}
+        labels |= set(subckts[name]["ports"])
+        top = draw_cell(name, rows, labels, subckts[name]["ports"])
+        gds = gdstk.Library(name, unit=1e-6, precision=1e-9)
+        gds.add(top, *top.dependencies(True))
+        gds.write_gds(str(BUILD / f"{name}.gds"))
+        (x0, y0), (x1, y1) = top.bounding_box()
+        print(f"{name}: {len(devices)} devices, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+
+
+if __name__ == "__main__":
+    if sys.argv[1:2] == ["--pcells"]:
+        make_pcells(sys.argv[2], sys.argv[3])
+    else:
+        import gdstk
+        main()
