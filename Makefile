@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic tables typ test check clean
+.PHONY: all logic layout extract tables typ test check clean
 
 all: logic
 
@@ -12,6 +12,14 @@ logic: build/tm_ctrl.vvp
 build/tm_ctrl.vvp: rtl/tm_ctrl.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+layout: build/layout/ota1.gds build/layout/int1.gds
+
+build/layout/ota1.gds build/layout/int1.gds &: layout/core.py $(wildcard cir/*.spice)
+	$(PYTHON) layout/core.py
+
+extract: layout
+	$(SIGNOFF) run signoff/core.toml
 
 tables:
 	$(PYTHON) tools/tables.py

@@ -8,13 +8,14 @@ PERIOD = 1 / 48e6
 STEP = 0.25e-9
 
 
-def synthetic(gain=1.0, distortion=0.0, residual=0.0):
+def synthetic(gain=1.0, distortion=0.0, residual=0.0, first=track.FIRST, samples=track.SAMPLES,
+              tone_bin=track.TONE_BIN):
     """v1 of the bench: in p2 of cycle n it steps by b1 times x of that cycle's falling edge, on top of
     the share of the previous value that the reset in p1 leaves behind."""
-    cycles = track.FIRST + track.SAMPLES + 3
+    cycles = first + samples + 3
     # the clock starts low, so its first rising edge is cycle 0
     time = np.arange(-0.25 * PERIOD, cycles * PERIOD, STEP)
-    frequency = track.TONE_BIN / track.SAMPLES / PERIOD
+    frequency = tone_bin / samples / PERIOD
     amplitude = 0.445
     vin = amplitude * np.sin(2 * np.pi * frequency * time)
     x = amplitude * np.sin(2 * np.pi * frequency * (np.arange(cycles) + 0.5) * PERIOD)
@@ -59,3 +60,12 @@ def test_short_record_fails():
     cut = len(columns["time"]) // 2
     with pytest.raises(record.RecordError):
         track.analyse({name: values[:cut] for name, values in columns.items()}, VDD)
+
+
+def test_short_record_of_the_drawn_integrator():
+    short = {"first": 12, "samples": 48, "tone_bin": 3}
+    sndr, gain_error, _ = track.analyse(synthetic(gain=0.98, distortion=0.01, **short), VDD, **short)
+    assert abs(sndr - 20 * np.log10(1.0075 / 0.0025)) < 0.5
+    assert abs(gain_error - (0.98 * 1.0075 - 1) * 100) < 0.1
+    with pytest.raises(record.RecordError):
+        track.analyse(synthetic(**short), VDD)
