@@ -16,7 +16,6 @@ NWELL = (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 PIN = {5: (67, 2)}
-TEXT = {5: (67, 25)}
 
 # pitches
 STUB = 0.6
@@ -265,10 +264,16 @@ class Device:
         return [(bottom_net, bottom[0], bottom[1], 3), (top_net, exit_x, mid, 3)]
 
 
-def draw_cell(name, rows, labels, ports):
-    """Rows of devices, a channel of tracks above each row, and a trunk for every net."""
+def draw_cell(name, rows, labels, ports, ground="vss"):
+    """Rows of devices, a channel of tracks above each row, and a trunk for every net that leaves its row."""
     cell = gdstk.Cell(name)
     sheet = Sheet(cell)
+
+    def label(net, level, x, y):
+        cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=METAL[level][0], texttype=25))
+
+    # Every other track and trunk is a ground shield, because unshielded neighbours running the
+    # height of the cell coupled tens of fF between the summing nodes, the Cs plates and Cg.
     y = 0.0
     channels = []
     for row in rows:
@@ -284,40 +289,56 @@ def draw_cell(name, rows, labels, ports):
         # stubs up into the channel
         nets = sorted({net for net, *_ in terminals}, key=lambda n: min(t[1] for t in terminals if t[0] == n))
         base = row_top + 1.0
-        track = {net: base + k * TRACK for k, net in enumerate(nets)}
+        track = {net: base + (2 * k + 1) * TRACK for k, net in enumerate(nets)}
+        shields = [base + 2 * k * TRACK for k in range(len(nets) + 1)]
         for net, tx, ty, level in terminals:
             if level == 2:
                 sheet.via(2, tx, ty)
             sheet.vline(3, tx, ty, track[net])
             sheet.via(3, tx, track[net])
-        channels.append((x, track, terminals))
-        y = base + len(nets) * TRACK + 1.0
+        channels.append((x, track, terminals, shields))
+        y = shields[-1] + 1.0
 
-    # tracks out to the trunks
+    # nets that leave their row or are ports get trunks, ground last
     width = max(x for x, *_ in channels)
-    every = sorted({net for _, track, _ in channels for net in track})
-    trunk = {net: width + 2.0 + k * TRUNK for k, net in enumerate(every)}
-    for _, track, terminals in channels:
-        for net, ty in track.items():
-            start = min(t[1] for t in terminals if t[0] == net)
-            sheet.hline(4, ty, start, trunk[net])
-            sheet.via(4, trunk[net], ty)
-    for net in every:
-        ys = [track[net] for _, track, _ in channels if net in track]
-        sheet.vline(5, trunk[net], min(ys), max(ys), width=0.4)
-        if net in labels:
-            middle = (min(ys) + max(ys)) / 2
-            sheet.box(PIN[5], trunk[net] - 0.2, min(ys) - 0.2, trunk[net] + 0.2, max(ys) + 0.2)
-            cell.add(gdstk.Label(net, (snap(trunk[net]), snap(middle)), layer=TEXT[5][0], texttype=TEXT[5][1]))
+    rows_of = {}
+    for _, track, _, _ in channels:
+        for net in track:
+            rows_of[net] = rows_of.get(net, 0) + 1
+    spare = [net for net in ports if net not in rows_of]
+    every = sorted(net for net in rows_of if (rows_of[net] > 1 or net in ports) and net != ground)
+    every += spare + [ground]
+    trunk = {net: width + 2.0 + (2 * k + 1) * TRUNK for k, net in enumerate(every)}
+    guards = [width + 2.0 + 2 * k * TRUNK for k in range(len(every))]
 
-    # ports that no device here uses still get a labelled pad
-    spare = [net for net in sorted(labels) if net not in trunk and net in ports]
-    top = max(track for _, tracks, _ in channels for track in tracks.values())
-    for k, net in enumerate(spare):
-        x = width + 2.0 + (len(every) + k) * TRUNK
-        sheet.vline(5, x, top - 2.0, top, width=0.4)
-        sheet.box(PIN[5], x - 0.2, top - 2.2, x + 0.2, top + 0.2)
-        cell.add(gdstk.Label(net, (snap(x), snap(top - 1.0)), layer=TEXT[5][0], texttype=TEXT[5][1]))
+    for _, track, terminals, shields in channels:
+        for net, ty in track.items():
+            xs = [t[1] for t in terminals if t[0] == net]
+            if net in trunk:
+                sheet.hline(4, ty, min(xs), trunk[net])
+                sheet.via(4, trunk[net], ty)
+            else:
+                sheet.hline(4, ty, min(xs), max(xs))
+                if net in labels:
+                    label(net, 4, min(xs), ty)
+        for ty in shields:
+            sheet.hline(4, ty, 0.0, trunk[ground])
+            sheet.via(4, trunk[ground], ty)
+        for gx in guards:
+            sheet.via(4, gx, shields[0])
+
+    low = min(shields[0] for *_, shields in channels)
+    high = max(shields[-1] for *_, shields in channels)
+    for gx in guards:
+        sheet.vline(5, gx, low, high, width=0.4)
+    for net in every:
+        ys = [track[net] for _, track, _, _ in channels if net in track] or [high - 2.0, high]
+        if net == ground:
+            ys = [low, high]
+        sheet.vline(5, trunk[net], min(ys), max(ys), width=0.4)
+        if net in labels or net in ports:
+            sheet.box(PIN[5], trunk[net] - 0.2, min(ys) - 0.2, trunk[net] + 0.2, max(ys) + 0.2)
+            label(net, 5, trunk[net], (min(ys) + max(ys)) / 2)
     return cell
 
 
@@ -380,7 +401,7 @@ def main():
     request["ntap1_tap"] = ("ntap1", {"w": "1u", "l": "1u"})
     request["ptap1_tap"] = ("ptap1", {"w": "1u", "l": "1u"})
     (BUILD / "pcells.json").write_text(json.dumps(request, indent=1))
-    python = os.environ.get("PYTHON_EXE", "python3")
+    python = os.environ.get("PYTHON_EXE") or sys.exit("PYTHON_EXE must name a python with the klayout module")
     subprocess.run([python, __file__, "--pcells", str(BUILD / "pcells.json"), str(BUILD / "pcells.gds")],
                    check=True)
     pcells = gdstk.read_gds(str(BUILD / "pcells.gds"), unit=1e-6)

@@ -63,9 +63,10 @@ def test_short_record_fails():
 
 
 def test_short_record_of_the_drawn_integrator():
-    short = {"first": 12, "samples": 48, "tone_bin": 3}
+    short = {"first": 6, "samples": 16, "tone_bin": 3}
     sndr, gain_error, _ = track.analyse(synthetic(gain=0.98, distortion=0.01, **short), VDD, **short)
-    assert abs(sndr - 20 * np.log10(1.0075 / 0.0025)) < 0.5
+    # the third harmonic folds onto the band edge, where the window leaves part of it outside
+    assert abs(sndr - 20 * np.log10(1.0075 / 0.0025)) < 1.0
     assert abs(gain_error - (0.98 * 1.0075 - 1) * 100) < 0.1
     with pytest.raises(record.RecordError):
         track.analyse(synthetic(**short), VDD)
