@@ -19,11 +19,11 @@ PIN = {5: (67, 2)}
 
 # pitches
 STUB = 0.6
-TRACK = 0.7
-TRUNK = 1.0
+TRACK = 1.2
+TRUNK = 1.5
 DEVICE_GAP = 5.0
 CAP_GAP = 4.5
-ROW_WIDTH = 110.0
+ROW_WIDTH = 180.0
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim"}
 
@@ -353,38 +353,51 @@ def pack(devices, width=ROW_WIDTH):
     return rows + ([row] if row else [])
 
 
+def take(devices, *patterns):
+    """The devices whose names match any pattern, in schematic order, taken out of the list."""
+    chosen = [d for d in devices if any(re.fullmatch(pattern, d["name"]) for pattern in patterns)]
+    for device in chosen:
+        devices.remove(device)
+    return chosen
+
+
 def ota1_plan(devices):
+    rest = list(devices)
     named = {d["name"]: d for d in devices}
     pair = split(named["xm1"], 2) + split(named["xm2"], 2)
+    take(rest, "xm1", "xm2")
     edge = dummy(named["xm1"], "vdd")
     centroid = [[edge, pair[0], pair[2], edge], [edge, pair[3], pair[1], edge]]
-    rest = [d for d in devices if d["name"] not in ("xm1", "xm2")]
-    return centroid, rest
+    nmos = [d for d in rest if d["kind"] == "nmos"]
+    pmos = [d for d in rest if d["kind"] == "pmos"]
+    caps = [d for d in rest if d["kind"] == "cmim"]
+    return [nmos] + centroid + [pmos, caps]
 
 
 def int1_plan(devices):
+    # Each sub-circuit has rows of its own, so its inner nets stay in one row and never reach the
+    # trunks: a bootstrap gate that ran the height of the cell lost most of its boost to the wiring.
+    rest = list(devices)
+    groups = [take(rest, rf"xdac_x(mux|inv|sp|sn){k}.*") for k in range(4)]
+    groups += [take(rest, r"xdac_.*"), take(rest, r"xbp_.*"), take(rest, r"xbn_.*")]
+
+    # cs1 and ci1 units interleaved in rows abba, cg beside them
     named = {d["name"]: d for d in devices}
     a = ["xcip{}", "xcsp{}", "xcin{}", "xcin{}", "xcsn{}", "xcip{}"]
     b = ["xcin{}", "xcsn{}", "xcip{}", "xcip{}", "xcsp{}", "xcin{}"]
     count = {}
-    array = []
     for pattern in (a, b, b, a):
         row = []
         for stem in pattern:
             k = count.get(stem, 0)
             count[stem] = k + 1
             row.append(named[stem.format(k)])
-        array.append(row)
-    array[-1] += [named["xcgp"], named["xcgn"]]
-    used = {d["name"] for row in array for d in row}
-    return array, [d for d in devices if d["name"] not in used]
+        groups.append(row)
+    groups[-1] += [named["xcgp"], named["xcgn"]]
+    take(rest, r"xc[si][pn]\d", r"xcg[pn]")
 
-
-def build(cell_name, subckts, plan):
-    devices = flatten(subckts, cell_name)
-    fixed, rest = plan(devices)
-    specs = [d for row in fixed for d in row] + rest
-    return devices, fixed, rest, specs
+    groups += [take(rest, r"x(s[12][pn]|rg|rc|rv)_.*"), take(rest, r"xg[pns]_.*"), rest]
+    return groups
 
 
 def main():
@@ -392,12 +405,14 @@ def main():
     subckts = {}
     for name in ("ota1", "int1"):
         read_subckts(ROOT / "cir" / f"{name}.spice", subckts)
-    jobs = {"ota1": build("ota1", subckts, ota1_plan), "int1": build("int1", subckts, int1_plan)}
+    plans = {"ota1": ota1_plan, "int1": int1_plan}
+    jobs = {name: (flatten(subckts, name), plan) for name, plan in plans.items()}
+    jobs = {name: (devices, plan(devices)) for name, (devices, plan) in jobs.items()}
 
     # one klayout run makes every pcell the cells use
     request = {pcell_key(d): (d["kind"], {"w": d["w"], "l": d["l"]} if d["kind"] == "cmim"
                               else {"w": d["w"], "l": d["l"], "ng": d["ng"]})
-               for _, _, _, specs in jobs.values() for d in specs}
+               for _, groups in jobs.values() for group in groups for d in group}
     request["ntap1_tap"] = ("ntap1", {"w": "1u", "l": "1u"})
     request["ptap1_tap"] = ("ptap1", {"w": "1u", "l": "1u"})
     (BUILD / "pcells.json").write_text(json.dumps(request, indent=1))
@@ -408,12 +423,8 @@ def main():
     library = {cell.name: cell for cell in pcells.cells}
     Device.taps = library
 
-    for name, (devices, fixed, rest, _) in jobs.items():
-        placed_fixed = [[Device(d, library) for d in row] for row in fixed]
-        caps = [Device(d, library) for d in rest if d["kind"] == "cmim"]
-        pmos = [Device(d, library) for d in rest if d["kind"] == "pmos"]
-        nmos = [Device(d, library) for d in rest if d["kind"] == "nmos"]
-        rows = pack(nmos) + placed_fixed + pack(pmos) + pack(caps)
+    for name, (devices, groups) in jobs.items():
+        rows = [row for group in groups if group for row in pack([Device(d, library) for d in group])]
         labels = {net for d in devices for net in d["pins"] if "_" not in net or net in subckts[name]["ports"]}
         labels |= set(subckts[name]["ports"])
         top = draw_cell(name, rows, labels, subckts[name]["ports"])

@@ -21,5 +21,14 @@ view.set_config("background-color", "#ffffff")
 view.show_layout(layout, False)
 view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 view.max_hier()
+
+# labels hide the devices at this scale
+layers = view.begin_layers()
+while not layers.at_end():
+    properties = layers.current().dup()
+    if properties.source_datatype == 25 or properties.source_layer in (51, 63):
+        properties.visible = False
+        view.set_layer_properties(layers, properties)
+    layers.next()
 view.zoom_fit()
 view.save_image(sys.argv[-1], 1000, 800)
