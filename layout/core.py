@@ -306,7 +306,9 @@ def draw_cell(name, rows, labels, ports, ground="vss"):
         for net in track:
             rows_of[net] = rows_of.get(net, 0) + 1
     spare = [net for net in ports if net not in rows_of]
-    every = sorted(net for net in rows_of if (rows_of[net] > 1 or net in ports) and net != ground)
+    # the two sides of a differential pair sit on neighbouring trunks, so their tracks are as long
+    every = sorted((net for net in rows_of if (rows_of[net] > 1 or net in ports) and net != ground),
+                   key=lambda net: (re.sub("[pn]", "", net), net))
     every += spare + [ground]
     trunk = {net: width + 2.0 + (2 * k + 1) * TRUNK for k, net in enumerate(every)}
     guards = [width + 2.0 + 2 * k * TRUNK for k in range(len(every))]
@@ -368,10 +370,18 @@ def ota1_plan(devices):
     take(rest, "xm1", "xm2")
     edge = dummy(named["xm1"], "vdd")
     centroid = [[edge, pair[0], pair[2], edge], [edge, pair[3], pair[1], edge]]
-    nmos = [d for d in rest if d["kind"] == "nmos"]
-    pmos = [d for d in rest if d["kind"] == "pmos"]
+
+    # the folding sinks crossed the same way, so xp and xn see the same wiring
+    sinks = split(named["xms1"], 2) + split(named["xms2"], 2)
+    take(rest, "xms1", "xms2")
+    crossed = [[sinks[0], sinks[2]], [sinks[3], sinks[1]]]
+    cascodes = take(rest, r"xmc\d", r"xmb.*")
+    tail = take(rest, "xmt")
+    sources = take(rest, r"xm[prq]\d")
+    boosters = take(rest, r"xmf.*")
+    switches = [d for d in rest if d["kind"] != "cmim"]
     caps = [d for d in rest if d["kind"] == "cmim"]
-    return [nmos] + centroid + [pmos, caps]
+    return crossed + [cascodes] + centroid + [tail, sources, boosters, switches, caps]
 
 
 def int1_plan(devices):
