@@ -19,7 +19,7 @@ build/layout/ota1.gds build/layout/int1.gds &: layout/core.py $(wildcard cir/*.s
 	$(PYTHON) layout/core.py
 
 extract: layout
-	$(SIGNOFF) run signoff/core.toml
+	$(SIGNOFF) run $(RUNFLAGS) signoff/core.toml
 
 tables:
 	$(PYTHON) tools/tables.py
@@ -31,7 +31,7 @@ typ: logic
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: logic test
+check: logic layout test
 	@status=0; for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

@@ -24,6 +24,7 @@ TRUNK = 1.5
 DEVICE_GAP = 5.0
 CAP_GAP = 4.5
 ROW_WIDTH = 180.0
+SIGNAL = r"a[pn]\d|s[pn]|g[pn]|v1[pn]|cg[pn]|vin[pn]|out[pn]|x[pn]|in[pn]"
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim"}
 
@@ -306,9 +307,10 @@ def draw_cell(name, rows, labels, ports, ground="vss"):
         for net in track:
             rows_of[net] = rows_of.get(net, 0) + 1
     spare = [net for net in ports if net not in rows_of]
-    # the two sides of a differential pair sit on neighbouring trunks, so their tracks are as long
+    # The two sides of a differential pair sit on neighbouring trunks, so their tracks are as long,
+    # and the signal path takes the trunks nearest the rows.
     every = sorted((net for net in rows_of if (rows_of[net] > 1 or net in ports) and net != ground),
-                   key=lambda net: (re.sub("[pn]", "", net), net))
+                   key=lambda net: (not re.fullmatch(SIGNAL, net), re.sub("[pn]", "", net), net))
     every += spare + [ground]
     trunk = {net: width + 2.0 + (2 * k + 1) * TRUNK for k, net in enumerate(every)}
     guards = [width + 2.0 + 2 * k * TRUNK for k in range(len(every))]
