@@ -23,7 +23,4 @@ xmctlp ctl clkb bot vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmprot gate vdd mid vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmoff mid clkb bot vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* bottom plate estimate, 5% of the cmim
-cb_bot bot vss 10.9f
-
 .ends bsw4

@@ -72,10 +72,4 @@ xsp3n ap3 bpn lvb3 vss swvrefn
 xsn3p an3 bnp lv3 vdd swvrefp
 xsn3n an3 bnn lv3 vss swvrefn
 
-* wire load estimate
-cw_bpp bpp vss 5f
-cw_bpn bpn vss 5f
-cw_bnp bnp vss 5f
-cw_bnn bnn vss 5f
-
 .ends dac3

@@ -69,40 +69,4 @@ xrg gp gn rst vss swvcmi
 * the summing nodes also go to vcmi, so the input common mode is right when reset ends
 xrc gp vcmi rst vss swvcmi
 
-* wire load estimate
-cw_vinp vinp vss 5f
-cw_vinn vinn vss 5f
-cw_v2p v2p vss 5f
-cw_v2n v2n vss 5f
-cw_gp gp vss 5f
-cw_gn gn vss 5f
-cw_v1p v1p vss 10f
-cw_v1n v1n vss 10f
-cw_sp sp vss 2f
-cw_sn sn vss 2f
-cw_cgp cgp vss 2f
-cw_cgn cgn vss 2f
-cw_ap0 ap0 vss 2f
-cw_ap1 ap1 vss 2f
-cw_ap2 ap2 vss 2f
-cw_ap3 ap3 vss 2f
-cw_an0 an0 vss 2f
-cw_an1 an1 vss 2f
-cw_an2 an2 vss 2f
-cw_an3 an3 vss 2f
-
-* bottom plate estimate, 5% of each cmim
-cb_ap0 ap0 vss 6.25f
-cb_ap1 ap1 vss 6.25f
-cb_ap2 ap2 vss 6.25f
-cb_ap3 ap3 vss 6.25f
-cb_an0 an0 vss 6.25f
-cb_an1 an1 vss 6.25f
-cb_an2 an2 vss 6.25f
-cb_an3 an3 vss 6.25f
-cb_cgp cgp vss 0.3f
-cb_cgn cgn vss 0.3f
-cb_v1p v1p vss 50f
-cb_v1n v1n vss 50f
-
 .ends int1

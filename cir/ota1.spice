@@ -69,6 +69,4 @@ xsd1b sc1 p1b ctl vdd sg13_lv_pmos w=4u l=0.13u
 xsd2 sc2 p1 ctl vss sg13_lv_nmos w=2u l=0.13u
 xsd2b sc2 p1b ctl vdd sg13_lv_pmos w=4u l=0.13u
 
-* wire load estimate
-cw_ctl ctl vss 2f
 .ends ota1

@@ -100,3 +100,45 @@ Each entry is a failure met while designing, with its cause and its fix.
   7 kohm at ss_cold, so it cannot clear Ci1 in the 6 ns it gets. The bench now reads the move of v1 across p2, which
   does not depend on what the reset leaves. Releasing the reset 4 ns before p1 ends instead was tried and stopped
   with "Timestep too small" at tt, so the release stays 1.5 ns before the clock falls.
+
+## Layout
+
+- **Buried-layer width at the well taps.** The ntap1 cell draws its own 1.48 um nBuLay, and the DRC deck also
+  derives nBuLay from every NWell 1 um in from its edge. Where the two met, the union had steps that failed NBL.a.
+  Each PMOS well now reaches at least 1 um beyond the taps' nBuLay on every side, so the derived layer covers it.
+- **Latch-up distance in wide PMOS.** A tap at one end of the 30 um tail device left its far fingers more than
+  20 um from a well tie (LU.a). Every PMOS has a well tap at each end.
+- **Via pads under the minimum area.** Pads of 0.3 by 0.3 um on lone vias failed the 0.144 um2 area of Metal2 and
+  Metal4 (M2.d, M4.d). They are 0.39 by 0.39 um.
+- **Top metal off the 5 nm grid.** The 9.075 um cmim put the top-plate exits on a 2.5 nm centre, and rounding the
+  edges separately made TopVia1 0.415 um wide (TV1.a) and left slivers of TopMetal1 (TM1.a, TM1.b). Centres are
+  snapped before the edges are drawn.
+- **Narrow top plate on the small cmim.** The kit's cell draws TopMetal1 only 1.26 um wide on the 1.9 um Cg plate,
+  under the 1.64 um of TM1.a. The exit strip covers that plate at the 0.125 um inset of the large units.
+- **Unused ports without a label.** int1 passes p1b and p2b on without using them, so LVS found no labelled shape
+  for them. Each unused port gets a short labelled Metal5 pad.
+- **Coupling between long tracks.** In the first drawing of int1 every net ran on a channel track to a column of
+  trunks, 0.4 um from its neighbours. Extraction gave 26 fF from sp to v1n, 17 fF from cgp to sn against the
+  5.7 fF of Cg, and about 14 fF from each Cs1 plate to sp, and the short tracking bench (int1_track, tt) read
+  29.6 dB with a gain error of +6%. Every other track and trunk is now a ground shield.
+- **Bootstrap lost to the wiring.** With shields but the devices packed by type, the bootstrap gate net ran the
+  height of int1 and carried 225 fF against the 218 fF boost capacitor, and int1_track read 11.3 dB with a gain
+  error of -70%. Each sub-circuit now has rows of its own, so its inner nets stay in one row (the gate is 55 fF).
+- **Ground load of the shields.** At a 0.7 um track pitch the shields put 274 fF on gp and 272 fF on sp. The
+  pitch is 1.2 um for tracks and 1.5 um for trunks, which gives 158 fF on each.
+- **Longer tracks on one side of each pair.** With trunks in name order, the ap trunks lay 12 um further out than
+  the an trunks, so ap0 carried 183 fF against 158 fF on an0. The two sides of a pair now sit on neighbouring
+  trunks. In OTA1 the folding sinks filled a row each and yn reached a second row (110 fF on yn, 62 fF on yp), so
+  the sinks are split and crossed in two rows and every differential pair of OTA1 shares one row.
+- **Distortion of the drawn integrator.** int1_track reads 72.0 dB on the schematic at tt and 60 to 64 dB
+  extracted, mostly from the second harmonic. With only int1 drawn it read 62.5 dB and with only OTA1 drawn
+  67.1 dB. The Cs1 plate nets (ap, an) carry 106 to 115 fF of wiring each, about as much as the unit they drive.
+  This is open.
+- **Tracking at the slow corners.** Extracted, int1_track reads 33.2 dB at ss_cold with a gain error of -8.2%, and
+  51.5 dB at ss_hot with -2.8%. With only int1 drawn ss_cold gives 34.1 dB and -7.4%, so the cause is in int1.
+  The reference buses of the DAC carry about 200 fF of wiring and each Cs1 plate about 110 fF, against switches
+  sized for the bare 125 fF unit. No run has yet separated the input switches from the reference switches. This
+  is open.
+- **Ideal wire loads in the schematic.** LVS refuses the ideal wire-load and bottom-plate capacitors (cw_ and cb_)
+  as elements that cannot be drawn. They were removed once both cells were drawn, since the extracted netlist
+  carries the wiring and the cmim bottom plates.
