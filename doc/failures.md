@@ -140,9 +140,10 @@ Each entry is a failure met while designing, with its cause and its fix.
   sized for the bare 125 fF unit. No run has yet separated the input switches from the reference switches. This
   is open.
 - **Settling of the drawn integrator.** With OTA1 and int1 extracted, int1_settle reads 8.75 ns at tt and
-  9.16 ns at ss_hot (6.27 and 8.40 ns on the schematic). The summing nodes carry about 150 fF and the outputs
-  about 170 fF of wiring, mostly to the ground shields, which lowers the feedback factor and loads the output.
-  This is open.
+  9.16 ns at ss_hot (6.27 and 8.40 ns on the schematic). Each summing node carries about 240 fF of wiring (gp
+  184 fF in int1 and 54 fF at the OTA1 input), joined by sp (158 fF) in p2, and each output about 340 fF (200 fF
+  in int1 and 146 fF in OTA1), mostly to the ground shields. That lowers the feedback factor and loads the
+  output. This is open.
 - **Ideal wire loads in the schematic.** LVS refuses the ideal wire-load and bottom-plate capacitors (cw_ and cb_)
   as elements that cannot be drawn. They were removed once both cells were drawn, since the extracted netlist
   carries the wiring and the cmim bottom plates.
