@@ -78,6 +78,4 @@ xsd1b sc1 p1b ctl vdd sg13_lv_pmos w=16u l=0.13u ng=4
 xsd2 sc2 p1 ctl vss sg13_lv_nmos w=8u l=0.13u ng=2
 xsd2b sc2 p1b ctl vdd sg13_lv_pmos w=16u l=0.13u ng=4
 
-* wire load estimate
-cw_ctl ctl vss 2f
 .ends ota1
