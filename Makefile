@@ -31,10 +31,15 @@ typ: logic
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, each into its own log, printed once all have ended
 check: logic layout test
-	@status=0; for config in $(CONFIGS); do \
-		$(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build/check; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/check/$$(basename $$config .toml).log; echo; done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -22,6 +22,7 @@ STUB = 0.6
 TRACK = 1.2
 TRUNK = 1.5
 DEVICE_GAP = 5.0
+TALL_FINGER = 18.0
 CAP_GAP = 4.5
 ROW_WIDTH = 180.0
 SIGNAL = r"a[pn]\d|s[pn]|g[pn]|v1[pn]|cg[pn]|vin[pn]|out[pn]|x[pn]|in[pn]"
@@ -81,10 +82,11 @@ def flatten(subckts, cell, prefix="", nets=None):
 
 def split(device, parts):
     """One device drawn as parts in parallel, each with its share of the fingers."""
-    assert device["ng"] % parts == 0, device["name"]
-    width = value(device["w"]) / parts * 1e6
-    return [dict(device, name=f"{device['name']}_{k}", w=f"{width:g}u", ng=device["ng"] // parts)
-            for k in range(parts)]
+    assert device["ng"] >= parts, device["name"]
+    finger = value(device["w"]) / device["ng"] * 1e6
+    shares = [device["ng"] // parts + (k < device["ng"] % parts) for k in range(parts)]
+    return [dict(device, name=f"{device['name']}_{k}", w=f"{finger * share:g}u", ng=share)
+            for k, share in enumerate(shares)]
 
 
 def dummy(device, net):
@@ -184,6 +186,8 @@ class Device:
         if self.kind == "pmos":
             self.left, self.right = -3.5, self.activ_right + 4.9
             self.bottom, self.top = -1.5, max(self.finger + 0.5, 2.5)
+            if self.finger > TALL_FINGER:
+                self.top = self.finger + 1.5
         else:
             self.left, self.right = -2.6, self.activ_right + 2.3
             self.bottom, self.top = -0.8, self.finger + 0.5
@@ -230,11 +234,17 @@ class Device:
             sheet.cell.add(gdstk.Reference(self.taps["ptap1_tap"], (snap(x - 2.0), snap(y))))
         else:
             taps = [x - 2.0, right + 2.4]
+            # tall fingers get taps at their top as well, strapped in metal1 to the lower ones,
+            # because the far end of a 22 um finger lies beyond the 20 um of LU.a
+            heights = [y] + ([y + finger - 1.0] if finger > TALL_FINGER else [])
             for tx in taps:
-                sheet.cell.add(gdstk.Reference(self.taps["ntap1_tap"], (snap(tx), snap(y))))
+                for ty in heights:
+                    sheet.cell.add(gdstk.Reference(self.taps["ntap1_tap"], (snap(tx), snap(ty))))
+                sheet.vline(1, tx + 0.5, y + 0.5, heights[-1] + 0.5)
             # a well a micron wider than the taps' buried layer all round, so the one the deck derives
             # from the well covers it and leaves no narrow step
-            sheet.box(NWELL, x - 3.3, y - 1.3, right + 3.7, y + max(finger + 0.31, 2.3))
+            well_top = finger + 1.3 if finger > TALL_FINGER else max(finger + 0.31, 2.3)
+            sheet.box(NWELL, x - 3.3, y - 1.3, right + 3.7, y + well_top)
         for tx in taps:
             sheet.via(1, tx + 0.5, y + 0.5)
             terminals.append((bulk, tx + 0.5, y + 0.5, 2))
@@ -378,7 +388,9 @@ def ota1_plan(devices):
     take(rest, "xms1", "xms2")
     crossed = [[sinks[0], sinks[2]], [sinks[3], sinks[1]]]
     cascodes = take(rest, r"xmc\d", r"xmb.*")
-    tail = take(rest, "xmt")
+    # the tail in two pieces, so no finger lies over 20 um from a well tap
+    tail = split(named["xmt"], 2)
+    take(rest, "xmt")
     sources = take(rest, r"xm[prq]\d")
     boosters = take(rest, r"xmf.*")
     switches = [d for d in rest if d["kind"] != "cmim"]
