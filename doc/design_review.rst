@@ -97,3 +97,31 @@ Second review
      - tm_en and tm_sel pass through two-flop synchronisers. A test starts only on the synchronised rise of tm_en,
        tm_sel is taken there, and done, pass and fail clear while tm_en is low.
      - tm runs the three fractions in turn, changing tm_sel only while tm_en is low. The cocotb bench is pending.
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - typ never produced a figure. Its ``.meas`` lines beside a control block that calls ``run`` made ngspice
+       simulate the deck twice, the second run found the Icarus design spent and was void, and power_mw was never
+       printed. Seen on a 39-cycle copy of typ at tt.
+     - serious
+     - The power is measured by ``meas`` commands inside the control block, and no deck that runs from its control
+       block has ``.meas`` lines. typ prints the implementation loss (ideal_sndr_db - sndr_db) as loss_db.
+     - typ at tt in ``signoff/runreso.toml``, so typ_sndr and power are judged on every run of the check.
+   * - Every deck with the logic runs at trtol = 1, which ngspice forces for XSPICE devices, and doubles the CPU
+       time. With ``set xtrtol=7`` the test-mode runs at ss_cold stopped with "Timestep too small" 3.96 ns after
+       the clock fell, at the rise of rs.
+     - moderate
+     - Not fixed. Squaring the RC-delayed edge moved the stop without removing it, and xtrtol = 3 stops at the
+       same place, so every run keeps trtol = 1. typ runs in the check at that setting, and the test-mode
+       fractions run one after another so that typ keeps a core of its own.
+     - tm at every corner and typ at tt in ``signoff/runreso.toml``. The attempts are recorded in the design
+       failures.

@@ -71,11 +71,10 @@ NAMES = {(0, 0): "zero", (0, 1): "plus", (1, 0): "minus"}
 
 
 def main():
-    # the three fractions run as three processes at once, one test each
+    # one fraction at a time, so that the whole check keeps to one simulation a core
     folder = record.run_folder()
-    jobs = [(folder / name, deck.build("bench/tm.spice", {"selhigh": code[0], "sellow": code[1]}))
-            for code, name in NAMES.items()]
-    deck.run_all(jobs)
+    for code, name in NAMES.items():
+        deck.run_all([(folder / name, deck.build("bench/tm.spice", {"selhigh": code[0], "sellow": code[1]}))])
     vdd = record.supply()
     results = []
     for code, name in NAMES.items():

@@ -131,6 +131,18 @@ Each entry is a failure met while designing, with its cause and its fix.
   the run was void, and the `let` lines could not read the `.meas` results. The power is now measured by `meas`
   commands inside the control block, with the record's limits passed in by `.csparam`, and no deck that runs from
   its control block has `.meas` lines.
+- **Time step too small with xtrtol.** Any XSPICE device makes ngspice cut trtol to 1, which doubles the time
+  points of every whole-modulator run, and `set xtrtol=7` restores the default. With it, the test-mode runs at
+  ss_cold stopped at 1.069 us (+1/2) and 1.506 us (-1/2), both 3.96 ns after the clock fell, with a time step of
+  6.25e-22 s and no node named, so the step was refused by its truncation error and not by Newton. A rerun that
+  saved the clock generator's nodes showed the last accepted steps growing to 0.40 ns while the RC-delayed edge
+  crept through the long-channel inverter, and the stop came where that inverter turned the rs NAND. Two short
+  inverters were put after it to square the edge. Both ss_cold runs then completed (sums +64 and -63, as at
+  trtol 1), but the +1/2 run at tt stopped at 1.985 us, and a 325-cycle normal-mode record at tt at 1.714 us,
+  each about 3.2 ns after the clock fell, at the rise of rs again. With xtrtol = 3 the same record stopped at
+  1.922 us, 2.9 ns after the fall. The stop therefore follows the summer's reset, not the slow edge, so the extra
+  inverters were taken out, and every run stays at trtol 1, which ngspice chooses for XSPICE devices and at which
+  every whole-modulator run so far has completed.
 
 ## Layout
 
