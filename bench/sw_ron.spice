@@ -83,7 +83,7 @@ its tsb vss pwl(0 0 {tramp} 1u)
 vcu cu 0 pwl(0 0 10n 1 20n 1)
 xcu cu 0 cap_cmim w=9.075u l=9.075u
 
-.save vin outa outb out2 out3 cmia cmib rna rnb rpa rpb tga tgb tsa tsb vcu#branch
+.save vin outa outb out2 out3 cmia cmib rna rnb rpa rpb tga tgb tsa tsb vcu#branch xbswa.bot xbsw4.bot
 
 .control
 tran 20p 440n
@@ -99,6 +99,11 @@ meas tran drpb find v(rpb) at=190n
 let ron_vcmi = (dcmi - dcmib)/20u/1k
 let ron_vrefn = (drn - drnb)/5u/1k
 let ron_vrefp = (drp - drpb)/5u/1k
+
+* lowest bottom plate once the clock runs
+meas tran bot_bsw min v(xbswa.bot) from=200n to=440n
+meas tran bot_bsw4 min v(xbsw4.bot) from=200n to=440n
+let bottom_min = min(bot_bsw, bot_bsw4)
 
 let bsw_worst = 0
 let bsw4_worst = 0
@@ -166,6 +171,9 @@ if ok
   echo cs1_unit_ff = $&cunit_ff
   echo tau_in_ns = $&tau
   echo tau_in4_ns = $&tau4
+  echo bottom_bsw_v = $&bot_bsw
+  echo bottom_bsw4_v = $&bot_bsw4
+  echo bottom_min_v = $&bottom_min
 else
   echo sw_ron: a measurement failed, no figures printed
 end

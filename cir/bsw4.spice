@@ -9,12 +9,12 @@ xmain3 in gate out3 vss sg13_lv_nmos w=2u l=0.13u ng=1
 * boost capacitor, charged to vdd while off
 * 218 ff lifts four gates at least as far as the single-gate bsw at ss_cold
 xcb top bot cap_cmim w=12u l=12u
-xmtop vdd gate top top sg13_lv_pmos w=4u l=0.13u ng=2
+xmtop vdd gate top top sg13_lv_pmos w=16u l=0.13u ng=8
 xmbot bot clkb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * lift the gate onto the input
 xmpass gate ctl top top sg13_lv_pmos w=4u l=0.13u ng=2
-xmin bot gate in vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmin bot gate in vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmctlup ctl clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmctln ctl clk bot vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmctlp ctl clkb bot vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
