@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic tables typ test check clean
+.PHONY: all logic tables typ crossings test check clean
 
 all: logic
 
@@ -19,6 +19,9 @@ tables:
 
 typ: logic
 	$(SIGNOFF) sim signoff/long/typ.toml typ --corner tt
+
+crossings: logic
+	$(PYTHON) crossings/run.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,13 +1,15 @@
 quantizer threshold offset, summer and quantizer on the real clock phases
 .include $ROOT/bench/refs.spice
 
-.param period={1/fclk} cycles=10 xspan=0.24 xlow={-0.55*0.5-xspan/2} xhigh={0.55*0.5-xspan/2}
+.param period={1/fclk} cycles=10 xspan=0.24 xlow={-0.75*0.5-xspan/2} xhigh={0.75*0.5-xspan/2}
 .param tstart={tclk0+2*period} tlow={tstart+cycles*period} tjump={tlow+0.5*period} thigh={tjump+cycles*period}
 .param tstop={thigh+0.75*period}
 
 xsup vdd supply
 xref vcm vrefp vrefn vcmi refs
 xck clk vdd clock
+xib ibias vdd ibias
+xbias ibias vbp vbpc vbn vbnc vdd 0 bias
 
 * differential ramp on x, first through the lower threshold and then through the upper one
 vxp xsp 0 pwl(0 {vcm_ref+xlow/2} {tstart} {vcm_ref+xlow/2} {tlow} {vcm_ref+xlow/2+xspan/2}
@@ -27,7 +29,7 @@ rtm tm_en 0 100
 
 xclk clk p1 p1b p1d p1db p2 p2b p2d p2db lat rs vdd 0 clkgen
 xsum vinp vinn v1p v1n v2p v2n vcmi tm_en qp qn rs p1 p1b p1d p1db vdd 0 ffsum
-xq qp qn vrefp vrefn lat yp yn dp dn vdd 0 quant
+xq qp qn vrefp vrefn vbp lat yp yn dp dn vdd 0 quant
 
 * the rest of the modulator on the clock phases, the dac on yp and yn and the logic on dp and dn
 cp1 p1 0 150f

@@ -12,15 +12,16 @@ xsup vdd supply
 xref vcm vrefp vrefn vcmi refs
 xib ibias vdd ibias
 xck clk vdd clock
-vinp sp 0 pwl(0 {vcm_ref} {tkick} {vcm_ref} {tkick+edge} {vcm_ref+kick/2} {tkick+period} {vcm_ref+kick/2}
+vinp sp 0 pwl(0 0 {tramp} {vcm_ref} {tkick} {vcm_ref} {tkick+edge} {vcm_ref+kick/2} {tkick+period} {vcm_ref+kick/2}
 + {tkick+period+edge} {vcm_ref})
-vinn sn 0 pwl(0 {vcm_ref} {tkick} {vcm_ref} {tkick+edge} {vcm_ref-kick/2} {tkick+period} {vcm_ref-kick/2}
+vinn sn 0 pwl(0 0 {tramp} {vcm_ref} {tkick} {vcm_ref} {tkick+edge} {vcm_ref-kick/2} {tkick+period} {vcm_ref-kick/2}
 + {tkick+period+edge} {vcm_ref})
 rinp sp vinp 50
 rinn sn vinn 50
 
 * y held at zero, normal mode
-vrst rst_s 0 pwl(0 {vdd} {trst} {vdd} {trst+edge} 0)
+* the reset and the input ramp with the supply, so every node starts at 0 V and the operating point is exact
+vrst rst_s 0 pwl(0 0 {tramp} {vdd} {trst} {vdd} {trst+edge} 0)
 rrst rst_s rst 100
 ryp yp 0 100
 ryn yn 0 100

@@ -171,8 +171,6 @@ if ok
   echo cs1_unit_ff = $&cunit_ff
   echo tau_in_ns = $&tau
   echo tau_in4_ns = $&tau4
-  echo bottom_bsw_v = $&bot_bsw
-  echo bottom_bsw4_v = $&bot_bsw4
   echo bottom_min_v = $&bottom_min
 else
   echo sw_ron: a measurement failed, no figures printed

@@ -2,21 +2,25 @@
 
 * preamp
 * the signal and reference pairs have their own tails, so the trip point is refp - refn whatever the input common mode
-xmts ts vbp vdd vdd sg13_lv_pmos w=4u l=1u
-xmtr tr vbp vdd vdd sg13_lv_pmos w=4u l=1u
+* tails at the density of the bias block's vbp diode, 10 ua each
+xmts ts vbp vdd vdd sg13_lv_pmos w=7u l=0.5u
+xmtr tr vbp vdd vdd sg13_lv_pmos w=7u l=0.5u
 * 2.1 um2 per input device, about 2 mv sigma per pair
 xm1 da inp ts ts sg13_lv_pmos w=6u l=0.35u ng=2
 xm2 db inn ts ts sg13_lv_pmos w=6u l=0.35u ng=2
 xm3 db refp tr tr sg13_lv_pmos w=6u l=0.35u ng=2
 xm4 da refn tr tr sg13_lv_pmos w=6u l=0.35u ng=2
-* 40 kohm loads, 0.45 v out at tt and a gain near 3
-xra da vss vss rppd w=0.5u l=77u
-xrb db vss vss rppd w=0.5u l=77u
+* 21 kohm loads, so the latch pair keeps its gate drive at ss_cold
+xra da vss vss rppd w=0.5u l=40u
+xrb db vss vss rppd w=0.5u l=40u
+* the latch tail kicks da and db up by about 0.2 v at ss_cold without these, which slows the decision
+xcda da vss cap_cmim w=5.72u l=5.72u
+xcdb db vss cap_cmim w=5.72u l=5.72u
 
 * strongarm latch, outputs low in reset
-xmtl tl latb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xm5 xa da tl vdd sg13_lv_pmos w=3u l=0.2u
-xm6 xb db tl vdd sg13_lv_pmos w=3u l=0.2u
+xmtl tl latb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xm5 xa da tl vdd sg13_lv_pmos w=6u l=0.2u ng=2
+xm6 xb db tl vdd sg13_lv_pmos w=6u l=0.2u ng=2
 xm7 oa ob xa vdd sg13_lv_pmos w=3u l=0.13u
 xm8 ob oa xb vdd sg13_lv_pmos w=3u l=0.13u
 xm9 oa ob vss vss sg13_lv_nmos w=1.5u l=0.13u

@@ -15,7 +15,7 @@ xota2 g2n g2p v2p v2n vcm vbp vbpc vbn vbnc p1 p1b p2 p2b vdd vss ota2
 
 * summer and quantizer
 xsum vinp vinn v1p v1n v2p v2n vcmi tmen qp qn rs p1 p1b p1d p1db vdd vss ffsum
-xq qp qn vrefp vrefn lat yp yn dp dn vdd vss quant
+xq qp qn vrefp vrefn vbp lat yp yn dp dn vdd vss quant
 
 * test-mode logic through the co-simulation bridges
 xlogic clk rst_n tm_en tm_sel1 tm_sel0 dp dn tmen tp0 tp1 tp2 tp3 rst done pass fail vdd vss logic

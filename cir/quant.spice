@@ -1,14 +1,10 @@
 .include cmp.spice
 
-.subckt quant qp qn vrefp vrefn lat yp yn dp dn vdd vss
+.subckt quant qp qn vrefp vrefn vbp lat yp yn dp dn vdd vss
 
-* local bias, 5 uA at tt into a 1:2 mirror for each preamp tail
-xmb vbp vbp vdd vdd sg13_lv_pmos w=2u l=1u
-xrb vbp vss vss rppd w=0.5u l=233u
-
-* threshold tap at 0.0919 vref above vrefn (t a0 with a0 = 0.167), 50 kohm in all
-xrt vrefp tap vss rppd w=0.5u l=88.1u
-xrn tap vrefn vss rppd w=0.5u l=8.67u
+* threshold tap at 0.125 vref above vrefn (t a0 with t = 0.75 and a0 = 0.167), 50 kohm in all
+xrt vrefp tap vss rppd w=0.5u l=83.84u
+xrn tap vrefn vss rppd w=0.5u l=11.77u
 xct tap vrefn cap_cmim w=8.1u l=8.1u
 
 * latch clock

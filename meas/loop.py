@@ -5,7 +5,7 @@ B2 = 1.0
 G = 0.005709
 C1 = 2.0
 C2 = 1.989
-THRESHOLD = 0.55
+THRESHOLD = 0.75
 
 
 def zero_frequency(g, b2, sample_rate):

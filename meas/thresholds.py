@@ -2,7 +2,7 @@ import numpy as np
 
 from meas import record
 
-T = 0.55
+T = 0.75
 
 
 def cmim(width, length):

@@ -23,9 +23,23 @@ def test_ideal_loop_follows_a_dc_input_with_either_sign():
 def test_resonator_gains_over_zeros_at_dc():
     length = 16384
     signal_bin = 81
-    x = 0.5 * np.sin(2 * np.pi * signal_bin * np.arange(length) / length)
+    x = 0.7 * np.sin(2 * np.pi * signal_bin * np.arange(length) / length)
     band = spectrum.band_bin(length, RATE, 1e6)
     with_zeros = spectrum.sndr_db(loop.ideal(x), signal_bin, band)
     at_dc = spectrum.sndr_db(loop.ideal(x, g=0.0), signal_bin, band)
     assert with_zeros > at_dc + 2
     assert 58 < with_zeros < 66
+
+
+def test_test_mode_sums_land_on_their_fractions():
+    for fraction, expected in ((0.0, 0), (0.5, 64), (-0.5, -64)):
+        y = loop.ideal(np.full(16 + 128, fraction))
+        assert abs(y[16:].sum() - expected) <= 2
+
+
+def test_dead_zone_follows_the_threshold():
+    # a constant input inside the dead zone gives no symbol at first, and one at once when outside
+    assert loop.ideal([0.7])[0] == 0
+    assert loop.ideal([0.8])[0] == 1
+    assert loop.ideal([-0.8])[0] == -1
+    assert loop.ideal([0.7], threshold=0.55)[0] == 1

@@ -21,7 +21,7 @@ def synthetic(upper_x, lower_x, cycles=40, vref=0.5):
     cycle = np.floor(time / PERIOD)
     half = cycles // 2
     # lower ramp, then upper ramp, each 0.2 V wide and centred on the nominal threshold
-    x = np.where(cycle < half, -0.375 + 0.2 * cycle / half, 0.175 + 0.2 * (cycle - half) / half)
+    x = np.where(cycle < half, -0.475 + 0.2 * cycle / half, 0.275 + 0.2 * (cycle - half) / half)
     yp = np.where((lat > 0) & (x > upper_x), VDD, 0.0)
     yn = np.where((lat > 0) & (x < lower_x), VDD, 0.0)
     q = thresholds.A0 * x
@@ -49,25 +49,25 @@ def figures(output):
 
 
 def test_known_trip_points(tmp_path):
-    write(tmp_path, synthetic(upper_x=0.30, lower_x=-0.26))
+    write(tmp_path, synthetic(upper_x=0.40, lower_x=-0.36))
     done = run(tmp_path)
     assert done.returncode == 0, done.stderr
     values = figures(done.stdout)
     step = 0.01 * thresholds.A0
-    assert values["upper_th_mv"] == pytest.approx(1e3 * thresholds.A0 * 0.30, abs=1e3 * step / 2)
-    assert values["lower_th_mv"] == pytest.approx(-1e3 * thresholds.A0 * 0.26, abs=1e3 * step / 2)
-    # offsets from +-0.55 a0 vref: +0.025 V and +0.015 V of input
+    assert values["upper_th_mv"] == pytest.approx(1e3 * thresholds.A0 * 0.40, abs=1e3 * step / 2)
+    assert values["lower_th_mv"] == pytest.approx(-1e3 * thresholds.A0 * 0.36, abs=1e3 * step / 2)
+    # offsets from +-0.75 a0 vref: +0.025 V and +0.015 V of input
     assert values["upper_mv"] == pytest.approx(1e3 * thresholds.A0 * 0.025, abs=1e3 * step / 2)
     assert values["lower_mv"] == pytest.approx(1e3 * thresholds.A0 * 0.015, abs=1e3 * step / 2)
 
 
 def test_offsets_keep_their_sign():
-    for upper_x, lower_x in ((0.25, -0.30), (0.30, -0.25)):
+    for upper_x, lower_x in ((0.35, -0.40), (0.40, -0.35)):
         columns = synthetic(upper_x, lower_x)
         rows = thresholds.decisions(columns["time"], columns["x"], columns["lat"], columns["yp"], columns["yn"], columns["supply"], VDD)
         upper, lower, upper_offset, lower_offset = thresholds.thresholds(rows, 0.5)
-        assert np.sign(upper_offset) == np.sign(upper_x - 0.275)
-        assert np.sign(lower_offset) == np.sign(lower_x + 0.275)
+        assert np.sign(upper_offset) == np.sign(upper_x - 0.375)
+        assert np.sign(lower_offset) == np.sign(lower_x + 0.375)
         assert upper > 0 > lower
 
 
@@ -93,14 +93,14 @@ def test_ramp_that_misses_the_threshold_fails(tmp_path):
 
 
 def test_both_outputs_high_fails():
-    columns = synthetic(upper_x=0.30, lower_x=-0.26)
+    columns = synthetic(upper_x=0.40, lower_x=-0.36)
     columns["yn"] = columns["lat"].copy()
     with pytest.raises(record.RecordError):
         thresholds.decisions(columns["time"], columns["x"], columns["lat"], columns["yp"], columns["yn"], columns["supply"], VDD)
 
 
 def test_pulses_before_the_supply_settles_are_skipped(tmp_path):
-    columns = synthetic(upper_x=0.30, lower_x=-0.26)
+    columns = synthetic(upper_x=0.40, lower_x=-0.36)
     # a wrong decision in the first cycle, while the supply is still low
     first = columns["time"] < PERIOD
     columns["supply"][first] = 0.5 * VDD
@@ -120,7 +120,7 @@ def test_missing_record_fails(tmp_path):
 
 
 def test_garbled_record_fails(tmp_path):
-    write(tmp_path, synthetic(upper_x=0.30, lower_x=-0.26))
+    write(tmp_path, synthetic(upper_x=0.40, lower_x=-0.36))
     text = (tmp_path / "thresholds.txt").read_text().splitlines()
     text[100] = text[100][: len(text[100]) // 2]
     (tmp_path / "thresholds.txt").write_text("\n".join(text) + "\n")
