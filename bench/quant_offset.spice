@@ -1,7 +1,7 @@
 quantizer threshold offset, summer and quantizer on the real clock phases
 .include $ROOT/bench/refs.spice
 
-.param period={1/fclk} cycles=10 xspan=0.24 xlow={-0.75*0.5-xspan/2} xhigh={0.75*0.5-xspan/2}
+.param period={1/fclk} cycles=15 xspan=0.36 xlow={-0.75*0.5-xspan/2} xhigh={0.75*0.5-xspan/2}
 .param tstart={tclk0+2*period} tlow={tstart+cycles*period} tjump={tlow+0.5*period} thigh={tjump+cycles*period}
 .param tstop={thigh+0.75*period}
 

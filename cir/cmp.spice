@@ -10,9 +10,9 @@ xm1 da inp ts ts sg13_lv_pmos w=6u l=0.35u ng=2
 xm2 db inn ts ts sg13_lv_pmos w=6u l=0.35u ng=2
 xm3 db refp tr tr sg13_lv_pmos w=6u l=0.35u ng=2
 xm4 da refn tr tr sg13_lv_pmos w=6u l=0.35u ng=2
-* 21 kohm loads, so the latch pair keeps its gate drive at ss_cold
-xra da vss vss rppd w=0.5u l=40u
-xrb db vss vss rppd w=0.5u l=40u
+* 31 kohm loads, so the latch pair keeps its gate drive at ss_cold
+xra da vss vss rppd w=0.5u l=60u
+xrb db vss vss rppd w=0.5u l=60u
 * the latch tail kicks da and db up by about 0.2 v at ss_cold without these, which slows the decision
 xcda da vss cap_cmim w=5.72u l=5.72u
 xcdb db vss cap_cmim w=5.72u l=5.72u

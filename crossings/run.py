@@ -72,7 +72,7 @@ def parse(output, bench, corner):
         if not line.startswith(f"{bench} {corner}") or ": " not in line:
             continue
         text = line.split(": ", 1)[1]
-        if "=" not in text or "failed" in text or "exited with" in text:
+        if not re.match(r"[\w.]+=", text):
             fault = text
             continue
         for word in text.split(", "):
@@ -96,7 +96,7 @@ def run(bench, corner, revision):
     output = done.stdout + done.stderr
     figures, rows, fault = parse(output, bench, corner)
     return {"bench": bench, "corner": corner, "revision": revision, "figures": figures, "rows": rows, "fault": fault,
-            "fallback": fallback(folder), "output": output[-4000:]}
+            "fallback": fallback(folder), "output": output}
 
 
 def commit():
@@ -115,6 +115,8 @@ def cell(result, figure):
 
 
 def write_doc(results):
+    for result in results.values():
+        result["figures"], result["rows"], result["fault"] = parse(result["output"], result["bench"], result["corner"])
     revisions = sorted({result.get("revision", "unknown") for result in results.values()})
     lines = ["# Crossings", "",
              "Each block's shortest bench runs once at the crossings of the specification's ranges that the "

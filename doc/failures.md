@@ -41,6 +41,18 @@ Each entry is a failure met while designing, with its cause and its fix.
 - **Static DAC logic too large.** Each unit needed four gate signals, so the DAC logic could not drop under about 66
   transistors. The enable moved onto four shared bus switches, so each unit needs only its level and its
   complement, and the switches were widened to keep the path resistance.
+- **bsw4's bottom plate below ground.** The bsw fix reached bsw4 only in part. Its top-plate device stayed at 4 um
+  against a boost capacitor three times larger, and the bottom plate dipped to -0.187 V at ff_cold at every turn-on
+  while the gate charged. The top-plate device is 16 um and the device from the input to the bottom plate 4 um now,
+  which gives -0.056 V at ff_cold and -0.137 V at ss_cold. A larger boost capacitor (15 um) lowered the resistance
+  but deepened the dip at ss_cold to -0.151 V, so it was not kept. The row bsw_bottom_min holds both bootstrapped
+  switches at -0.2 V.
+- **Operating point only by the transient fallback.** res_ring held rst at its high level and both benches held
+  the input at 0.55 V while the supply started from 0 V. Every switch is then off, so the OTA outputs, the CMFB
+  capacitors and the bootstrap nodes are capacitor-only nodes held by junction and gate leakage alone. At ss_cold
+  gmin and source stepping failed, and ngspice fell back to a transient operating point. The reset and the input
+  now ramp with the supply, so every node starts at 0 V, and the operating point converges directly at all four
+  corners.
 - **Integrator input common mode floating in reset.** Shorting gp to gn left the OTA input common mode to the charge
   on Ci1, which sat near the output common mode after power-up and pushed the PMOS pair toward cut-off. The reset
   also ties gp to VCMI now.
@@ -59,6 +71,19 @@ Each entry is a failure met while designing, with its cause and its fix.
   in the mismatch run. The threshold script skips latch pulses before the supply is within 2% of its final value.
 - **A held decision flipped by a long step.** With reltol = 1e-3 ngspice took one 0.84 ns step across the rise of
   rs, and a comparator that had decided flipped its held output. Every clocked bench limits the step to 0.5 ns.
+
+- **Late decisions at ss_cold.** With the preamp tails on a local rppd bias the current fell to 3.5 uA at ss_cold.
+  Mirrored from vbp, the tails carry 10 uA at every corner, but the 40 kohm loads then held da and db at 0.41 V at
+  ss_cold, which left the latch's PMOS pair about 0.66 V of gate drive. The latch tail also kicked da and db up by
+  0.2 V as it turned on. A decision 1 mV over the threshold took 1.94 ns from lat. The latch pair and its tail are
+  twice as wide now, and 50 fF on da and db absorbs the kick. With 21 kohm loads the decision took 1.1 ns at
+  ss_cold, but the preamp gain fell so far that the threshold sigma rose to about 8 mV at tt and two of 30 samples
+  fell outside the bench's ramp. The loads are 31 kohm, which gives 1.16 ns at ss_cold. The ramps now span 36 mV
+  at qp - qn, in 15 cycles.
+- **Threshold tap moved to t = 0.75.** At t = 0.55 the ideal loop loses 4.5 dB when both thresholds move inward by
+  three sigma of the quantizer row (58.4 dB against 62.9 dB peak, 32768 samples). At t = 0.75 it reads 61.7 dB
+  nominal, 60.2 dB narrowed and 60.5 dB widened. The tap sits at 0.125 Vref above vrefn, and the threshold bench's
+  ramps are centred on the new thresholds.
 
 ## Whole-modulator runs
 
