@@ -1,0 +1,47 @@
+import importlib.util
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("crossings_run", ROOT / "crossings" / "run.py")
+run = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(run)
+
+
+def test_figures_and_rows_are_read():
+    output = ("sw_ron ss_cold_hv: ron_bsw_kohm=0.48529, bottom_min_v=-0.1357\n"
+              "row bsw_bottom_min, met: -0.135697 V (at least -0.2) at ss_cold_hv\n"
+              "Not a sign-off. Configured netlists\n")
+    figures, rows, fault = run.parse(output, "sw_ron", "ss_cold_hv")
+    assert figures == {"ron_bsw_kohm": "0.48529", "bottom_min_v": "-0.1357"}
+    assert rows == {"bsw_bottom_min": "met"}
+    assert fault is None
+
+
+def test_a_failed_run_is_a_fault_even_with_an_equals_sign():
+    output = ('in_track ss_cold_hv: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.17e-06, '
+              'timestep = 6.25e-22: trouble with node "vdd"\n')
+    figures, rows, fault = run.parse(output, "in_track", "ss_cold_hv")
+    assert figures == {}
+    assert fault.startswith("ngspice")
+
+
+def test_another_corner_or_no_output_is_not_taken():
+    figures, rows, fault = run.parse("sw_ron tt: ron_bsw_kohm=0.6\n", "sw_ron", "ss_cold_hv")
+    assert figures == {} and fault
+    figures, rows, fault = run.parse("", "sw_ron", "ss_cold_hv")
+    assert fault
+
+
+def test_every_bench_has_four_crossings_on_known_corners():
+    for bench in run.BENCHES:
+        corners = run.corners_of(bench)
+        assert set(corners) == set(run.CROSSINGS)
+        assert all(name in run.CORNERS for name in corners.values())
+
+
+def test_configuration_holds_the_corners_and_benches():
+    import tomllib
+    config = tomllib.loads((ROOT / run.CONFIG).read_text())
+    assert [corner["name"] for corner in config["corner"]] == list(run.CORNERS)
+    assert {bench["name"] for bench in config["bench"]} == set(run.BENCHES)
+    assert "include" not in config
