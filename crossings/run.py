@@ -65,7 +65,7 @@ def parse(output, bench, corner):
     fault = None
     for line in output.splitlines():
         if line.startswith("row "):
-            match = re.match(r"row (\S+), (\S+): (.*)", line)
+            match = re.match(r"row (\S+), ([^:]+): ", line)
             if match:
                 rows[match.group(1)] = match.group(2)
             continue

@@ -9,11 +9,12 @@ SPEC.loader.exec_module(run)
 
 def test_figures_and_rows_are_read():
     output = ("sw_ron ss_cold_hv: ron_bsw_kohm=0.48529, bottom_min_v=-0.1357\n"
+              "row in_track_sndr, missed on the schematic: 68.3 dB (at least 70) at ff_hot_lv\n"
               "row bsw_bottom_min, met: -0.135697 V (at least -0.2) at ss_cold_hv\n"
               "Not a sign-off. Configured netlists\n")
     figures, rows, fault = run.parse(output, "sw_ron", "ss_cold_hv")
     assert figures == {"ron_bsw_kohm": "0.48529", "bottom_min_v": "-0.1357"}
-    assert rows == {"bsw_bottom_min": "met"}
+    assert rows == {"bsw_bottom_min": "met", "in_track_sndr": "missed on the schematic"}
     assert fault is None
 
 
