@@ -53,6 +53,12 @@ Each entry is a failure met while designing, with its cause and its fix.
   gmin and source stepping failed, and ngspice fell back to a transient operating point. The reset and the input
   now ramp with the supply, so every node starts at 0 V, and the operating point converges directly at all four
   corners.
+- **Sampled input short of 70 dB at the fast, hot crossings.** in_track reads 68.3 dB at ff_hot_lv and 68.7 dB at
+  ff_wcs_hot_lv. The error is one spur at a third of the clock rate (bin 48 of 144, -68.5 dBc), while the harmonics
+  stay under -89 dBc. The same run with the former bsw4 sizes reads 68.0 dB, so the bottom-plate fix did not cause
+  it. The cause is still open.
+- **Time step too small in the tracking bench at ss_cold_hv.** in_track stopped at 2.17 us at ss, -40 C and 1.32 V,
+  with the trouble at vdd. No figure came from that crossing.
 - **Integrator input common mode floating in reset.** Shorting gp to gn left the OTA input common mode to the charge
   on Ci1, which sat near the output common mode after power-up and pushed the PMOS pair toward cut-off. The reset
   also ties gp to VCMI now.
