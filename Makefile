@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic layout extract tables typ test check clean
+.PHONY: all logic layout extract tables typ crossings test check clean
 
 all: logic
 
@@ -27,6 +27,9 @@ tables:
 
 typ: logic
 	$(SIGNOFF) sim signoff/runreso.toml typ --corner tt
+
+crossings: logic
+	$(PYTHON) crossings/run.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -16,7 +16,7 @@ runreso first integrator settling after an opposite decision
 * it pulls the quantizer input a few mV past the lower threshold, so the comparator decides
 * slowly before the largest step. int1 keeps its input switches off and takes its steps from
 * the taps.
-.param xnear=0.106
+.param xnear=0.03
 
 * bench
 xsup vdd supply
@@ -29,12 +29,13 @@ vsn sumn_s 0 pwl(0 {vcm_ref} {tc2} {vcm_ref} {tc2+edge} {vcm_ref-xnear/2} {td2} 
 rsp sump_s sump 50
 rsn sumn_s sumn 50
 
-* the bench plays the test logic: x = +FS, -FS, +FS in cycles 30, 31 and 32, and again in 37, 38 and 39
-vrst rst_s 0 pwl(0 {vdd} {trst} {vdd} {trst+edge} 0 {trst2} 0 {trst2+edge} {vdd} {tend2} {vdd} {tend2+edge} 0)
-ven tmen_s 0 {vdd}
-vt0 tp0_s 0 pwl(0 {vdd} {tb} {vdd} {tb+edge} 0 {tc} 0 {tc+edge} {vdd}
+* the bench plays the test logic, its levels ramping with the supply so the operating point
+* converges without the transient fallback: x = +FS, -FS, +FS in cycles 30, 31 and 32, and again in 37, 38 and 39
+vrst rst_s 0 pwl(0 0 {tramp} {vdd} {trst} {vdd} {trst+edge} 0 {trst2} 0 {trst2+edge} {vdd} {tend2} {vdd} {tend2+edge} 0)
+ven tmen_s 0 pwl(0 0 {tramp} {vdd})
+vt0 tp0_s 0 pwl(0 0 {tramp} {vdd} {tb} {vdd} {tb+edge} 0 {tc} 0 {tc+edge} {vdd}
 + {tb2} {vdd} {tb2+edge} 0 {tc2} 0 {tc2+edge} {vdd})
-vt1 tp1_s 0 pwl(0 {vdd} {tb} {vdd} {tb+edge} 0 {tc} 0 {tc+edge} {vdd}
+vt1 tp1_s 0 pwl(0 0 {tramp} {vdd} {tb} {vdd} {tb+edge} 0 {tc} 0 {tc+edge} {vdd}
 + {tb2} {vdd} {tb2+edge} 0 {tc2} 0 {tc2+edge} {vdd})
 vt2 tp2_s 0 pwl(0 0 {ta} 0 {ta+edge} {vdd} {tb} {vdd} {tb+edge} 0 {tc} 0 {tc+edge} {vdd}
 + {trst2} {vdd} {trst2+edge} 0 {ta2} 0 {ta2+edge} {vdd} {tb2} {vdd} {tb2+edge} 0 {tc2} 0 {tc2+edge} {vdd})
@@ -56,7 +57,7 @@ xota1 g1n g1p v1p v1n vcm vbp vbpc vbn vbnc p1 p1b p2 p2b vdd 0 ota1
 xint2 v1p v1n vcmi g2p g2n v2p v2n rst p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int2
 xota2 g2n g2p v2p v2n vcm vbp vbpc vbn vbnc p1 p1b p2 p2b vdd 0 ota2
 xsum sump sumn v1p v1n v2p v2n vcmi 0 qp qn rs p1 p1b p1d p1db vdd 0 ffsum
-xq qp qn vrefp vrefn lat yp yn dp dn vdd 0 quant
+xq qp qn vrefp vrefn vbp lat yp yn dp dn vdd 0 quant
 
 .save v(v1p) v(v1n) v(p2) v(p1) v(yp) v(yn) v(clk) v(lat) v(qp) v(qn)
 .tran 10p {tstop} 0 50p

@@ -12,7 +12,7 @@ NEAR_CYCLE = 39
 # then step v1 by up to 0.1% of a full step.
 FINAL_LEAD = 0.2e-9
 # a decision made further than this past either nominal threshold is no near decision
-NEAR_LIMIT_MV = 55.0
+NEAR_LIMIT_MV = 72.0
 
 
 def analyse(columns, vdd):
