@@ -132,7 +132,9 @@ def write_doc(results):
     for bench, (choice, figures, reason) in BENCHES.items():
         names = corners_of(bench)
         row = [results.get(f"{bench}/{names[key]}") for key in CROSSINGS]
-        lines += [f"## {bench}", "", f"{reason} Passive crossings: {choice[0]} and {choice[1]}.", "",
+        runs = sorted({result.get("revision", "unknown") for result in row if result})
+        lines += [f"## {bench}", "", f"{reason} Passive crossings: {choice[0]} and {choice[1]}. "
+                  f"Run at commit {' and '.join(runs) or 'none'}.", "",
                   "| figure | " + " | ".join(f"{CROSSINGS[key]} ({names[key]})" for key in CROSSINGS) + " |",
                   "|---" * (len(CROSSINGS) + 1) + "|"]
         for figure in figures:
