@@ -15,8 +15,9 @@ runreso first integrator settling after an opposite decision
 * Only the summer sees this input, with its tm_en held low. It is zero but in cycle 39, where
 * it pulls the quantizer input a few mV past the lower threshold, so the comparator decides
 * slowly before the largest step. int1 keeps its input switches off and takes its steps from
-* the taps.
-.param xnear=0.03
+* the taps. With t = 0.75 the large case itself decides 2 to 9 mV past that threshold, and
+* xnear moves the input only 0.9 mV nearer, because 2.6 mV nearer gave no decision at ss_cold.
+.param xnear=0.005
 
 * bench
 xsup vdd supply

@@ -125,3 +125,34 @@ Review of the first circuit
        fractions run one after another so that typ keeps a core of its own.
      - tm at every corner and typ at tt in ``signoff/runreso.toml``. The attempts are recorded in the design
        failures.
+   * - The comparators decide late at ss_cold. Their preamp tails came from an rppd, so the local bias fell to
+       about 3.5 uA there, and a decision 1 mV past a threshold took about 1.45 ns from the rise of lat, later
+       than the DAC's start. int1_settle only applied large steps, which decide in about 1.0 ns.
+     - serious
+     - The preamp tails are mirrored from vbp at the OTA tails' density, the latch pair and tail are doubled, 50 fF
+       on each preamp output absorbs the latch's kick and the loads are 31 kohm (1.16 ns at 1 mV at ss_cold,
+       0.53 ns at tt). The thresholds moved to t = 0.75, which holds 60.2 dB on the loop equations with the dead
+       zone narrowed by three sigma at the quantizer row, where t = 0.55 read 58.4 dB.
+     - int1_settle repeats its steps with the decision before the largest step taken a few mV past the lower
+       threshold and reports the worse case. quant_offset prints both thresholds.
+   * - bsw4's bottom plate dips to -0.21 V at ff_cold, because the fix of bsw was never carried into it.
+     - moderate
+     - The top-plate PMOS of bsw4 went from 4 to 16 um and the input-to-bottom-plate NMOS from 2 to 4 um.
+     - Row bsw_bottom_min (at least -0.2 V at every corner) on sw_ron's bottom_min_v, the lowest bottom plate of
+       bsw and bsw4.
+   * - OTA1's common-mode feedback switches are 31 to 44 kohm at ss_cold, so the 200 fF capacitors see 9 to
+       16 ns.
+     - moderate
+     - The switches are 8/16 um transmission gates and the capacitors 40 fF (0.84 ns at ss_cold).
+     - sw_ron prints ron_cmfb_kohm and tau_cmfb_ns at every corner.
+   * - The gain-boost loops have no stability figure.
+     - moderate
+     - The loop benches break each booster loop with a Tian probe at its output, on a copy of the netlist whose
+       cascode gates sit on probe nets.
+     - Rows ota1_boost_pm and ota2_boost_pm at every corner.
+   * - int1_settle, res_ring and in_track reached their operating points only by ngspice's transient fallback.
+       Their control sources started at their high level while the supply started at 0 V, so the OTA outputs,
+       the CMFB capacitors and bsw4's gate were held only by leakage.
+     - minor
+     - The control levels and the input common mode ramp with the supply.
+     - The three benches in ``signoff/runreso.toml``, whose runs print no such note.

@@ -15,7 +15,11 @@ only shaped quantization error. The loop is
     u[n]    = x[n] + c1 v1[n] + c2 v2[n]
     y[n]    = sign(u[n]) where |u[n]| > t Vref, else 0
 
-with b1 = 0.5, b2 = 1, c1 = 2, c2 = 1.989 and t = 0.55. Full scale is Vref = VREFP - VREFN = 0.5 V differential.
+with b1 = 0.5, b2 = 1, c1 = 2, c2 = 1.989 and t = 0.75. Full scale is Vref = VREFP - VREFN = 0.5 V differential.
+The thresholds sit at t = 0.75 rather than 0.55 because the quantizer row allows 12 mV of offset sigma on each,
+which narrows the dead zone by up to 51 mV at three sigma. On the loop equations (32768 samples, peak over -6 to
+-2 dBFS) t = 0.75 reads 61.7 dB nominal, 60.2 dB narrowed and 60.5 dB widened, where t = 0.55 reads 62.9, 58.4
+and 61.6 dB.
 
 ## Block diagram
 
@@ -33,11 +37,12 @@ with b1 = 0.5, b2 = 1, c1 = 2, c2 = 1.989 and t = 0.55. Full scale is Vref = VRE
 | int1 | `cir/int1.spice` | Cs1, Ci1, Cg, bootstrapped input switches (`cir/bsw4.spice`), tri-level DAC and test taps (`cir/dac3.spice`), reset |
 | int2 | `cir/int2.spice` | Cs2, Ci2 and switches |
 | ffsum | `cir/ffsum.spice` | passive summer C0 : C1 : C2 = 1 : 2 : 1.989, bootstrapped x path (`cir/bsw.spice`) |
-| quant | `cir/quant.spice` | two comparators (`cir/cmp.spice`) at +-t a0 Vref, return-to-zero yp and yn, latched dp and dn |
+| quant | `cir/quant.spice` | two comparators (`cir/cmp.spice`) at +-t a0 Vref, preamp tails mirrored from vbp, return-to-zero yp and yn, latched dp and dn |
 | clkgen | `cir/clkgen.spice` | non-overlapping phases, latch clock and summer reset |
 | bias | `cir/bias.spice` | mirrors of the 10 uA bench current |
 | top | `cir/dsm.spice` | the modulator with the test-mode logic through d_cosim bridges |
 | logic | `rtl/tm_ctrl.sv` | test-mode controller |
+| layout | `layout/core.py` | the drawn core: OTA1 with its common-mode feedback, int1's switches and cmim array |
 
 Switch cells shared by the integrators and the summer are in `cir/sw.spice`.
 
@@ -109,11 +114,15 @@ end a test with fail.
 ## Set-up
 
 The project needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with its d_cosim support, Icarus Verilog,
-OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with numpy, scipy, matplotlib, pytest and cocotb, and the
+OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with numpy, scipy, matplotlib, pytest, cocotb and gdstk, a
+Python with KLayout's module in `PYTHON_EXE` (for the kit's PCells), and the
 sign-off command `signoff`. `signoff` is the project's sign-off: only a last line of `SIGNOFF PASS` is signed off.
 
-    make typ      # the whole modulator in normal mode at typical, about two hours of CPU
-    make check    # unit tests, then signoff run on every configuration in signoff/
+    make typ        # the whole modulator in normal mode at typical, about 1.5 hours of CPU
+    make layout     # draws ota1 and int1 into build/layout
+    make extract    # signoff run signoff/core.toml: DRC, LVS, extraction and the rows on the drawn cells
+    make crossings  # the shortest bench of each block at the crossings of the ranges, into doc/crossings.md
+    make check      # unit tests, then signoff run on every configuration in signoff/, side by side
 
 `make tables` sweeps the sg13_lv devices at the four corners into `tables/` and sizes the OTA and bias devices
 from them into `doc/sizing.md`. `.ci/run` installs the Python packages into `build/venv`, builds the logic, runs
@@ -121,28 +130,31 @@ from them into `doc/sizing.md`. `.ci/run` installs the Python packages into `bui
 
 ## Benches
 
-Every bench is a plain ngspice deck under `bench/` run by `signoff`, except tm, logic and flow, which are
-commands. The bench supply, references, bias current and clock come from `bench/refs.spice`, each through a
+Every bench is a plain ngspice deck under `bench/` run by `signoff`, except tm, the two loop benches, logic and
+flow, which are commands. The bench supply, references, bias current and clock come from `bench/refs.spice`, each through a
 source impedance with real edges, and every whole-circuit bench starts from a supply ramp. Measurement scripts are
 in `meas/`, with their tests in `tests/`.
 
 | bench | what it runs | figures |
 |---|---|---|
-| tm | the whole modulator in test mode, one process for each fraction | err_pct, the three sums, logic_passes |
-| typ | the whole modulator in normal mode, 64 warm-up cycles, 1024 samples of a -3 dBFS tone in bin 5, Hann window (`signoff/long/typ.toml`, by `make typ`) | sndr_db, ideal_sndr_db, power_mw, v1_peak_v, v2_peak_v, int_rst_max_v |
+| tm | the whole modulator in test mode, the three fractions one after another | err_pct, the three sums, logic_passes |
+| typ | the whole modulator in normal mode, 64 warm-up cycles, 1024 samples of a -3 dBFS tone in bin 5, Hann window, at tt | sndr_db, ideal_sndr_db, loss_db, power_mw, v1_peak_v, v2_peak_v, int_rst_max_v |
 | ota1_gain | OTA1 in a DC servo at 1.08 V | gain_min_db over a 0.6 Vpp swing |
-| ota1_loop, ota2_loop | AC loop gain at the integrator's feedback factor and load | pm_dm_deg, pm_cm_deg, ugf_dm_mhz |
-| int1_settle | clkgen, quant and ffsum around int1 and ota1, int2 and ota2 as loads, a 0.5 V step right after the opposite decision | settle_ns, the p1 kick and its residual |
+| ota1_loop, ota2_loop | AC loop gain at the integrator's feedback factor and load, and each booster loop broken by a Tian probe at its output (`meas/probe.py` moves the cascode gates onto probe nets) | pm_dm_deg, pm_cm_deg, pm_boost_deg, ugf_dm_mhz |
+| ota1_offset | OTA1 in a DC servo, 30 fixed-seed samples | offset_mv |
+| int1_settle | clkgen, quant and ffsum around int1 and ota1, int2 and ota2 as loads, a 0.5 V step right after the opposite decision, once after a large decision and once after one a few mV past the lower threshold | settle_ns (the worse case), settle_large_ns, settle_near_ns, each decision's time and input, the p1 kick and its residual |
 | quant_offset | ffsum, quant and clkgen, a slow ramp through both thresholds, 30 fixed-seed samples | upper_mv, lower_mv, upper_th_mv, lower_th_mv |
-| sw_ron | every switch type at its signal levels | on-resistance in kohm, the input time constant |
+| sw_ron | every switch type at its signal levels, and both bootstrapped switches through their turn-on | on-resistance in kohm, the input and CMFB time constants, bottom_min_v |
+| int1_track | `signoff/core.toml` only: a 16-sample copy of in_track at 9 MHz on the extracted int1 and ota1 | sndr_db, gain_err_pct |
 | res_ring | both integrators with y held at 0, kicked once | f0_khz, decay_pct |
 | in_track | both integrators reset in every p1, a -1 dBFS 1 MHz input | sndr_db over the Nyquist band, gain_err_pct |
 | logic | cocotb bench of the test-mode logic against a cycle model, and an Icarus reset test | failures, unknown_outputs |
 | flow | the kit's OpenROAD flow on the logic, then timing at the slow and fast corners with a 5% derate | route_violations, setup_slack_ns, hold_slack_ns |
 
-Two faults are planted as patches in `tests/faults/`: OTA1's main cascodes wired to the vbnc line instead of their
-boosters (caught by ota1_gain), and the logic's pass window compared with `<` instead of `<=` (caught by the logic
-bench).
+Three faults are planted as patches in `tests/faults/`: OTA1's main cascodes wired to the vbnc line instead of
+their boosters (caught by ota1_gain), the logic's pass window compared with `<` instead of `<=` (caught by the
+logic bench), and one piece of the input pair's common-centroid row drawn as xm1 where xm2 belongs (caught by
+LVS in `signoff/core.toml`). The fault that moves a figure of the model waits for the model.
 
 ## CPU time
 

@@ -155,6 +155,12 @@ Each entry is a failure met while designing, with its cause and its fix.
   does not depend on what the reset leaves. Releasing the reset 4 ns before p1 ends instead was tried and stopped
   with "Timestep too small" at tt, so the release stays 1.5 ns before the clock falls.
 
+- **Near decision lost at ss_cold.** With the thresholds at t = 0.75, the decision before the largest step of
+  int1_settle already sits 2 to 9 mV past the lower threshold (-66.8 mV at ss_cold, decided in 0.97 ns, and
+  -69.2 mV at tt). A summer input that moved the near case 5.1 mV or 2.6 mV nearer gave no decision at ss_cold
+  (-61.6 and -64.2 mV) and at ss, 105 C with best-case passives, so the bench stopped. It moves 0.9 mV nearer
+  now (-65.9 mV at ss_cold, decided in 1.04 ns).
+
 ## Simulation settings
 
 - **typ never gave a figure.** The deck held `.meas` lines beside a control block that calls `run`, so ngspice in
