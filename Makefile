@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic layout extract tables typ crossings test check clean
+.PHONY: all logic layout picture extract tables typ crossings test check clean
 
 all: logic
 
@@ -17,6 +17,10 @@ layout: build/layout/ota1.gds build/layout/int1.gds
 
 build/layout/ota1.gds build/layout/int1.gds &: layout/core.py $(wildcard cir/*.spice)
 	$(PYTHON) layout/core.py
+
+# doc/core.png, the committed picture of the drawn core
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/ota1.gds build/layout/int1.gds doc/core.png
 
 extract: layout
 	$(SIGNOFF) run $(RUNFLAGS) signoff/core.toml

@@ -15,15 +15,14 @@ AVT_MV_UM = {"nmos": 3.9, "pmos": 2.2}
 
 # cell, instance, kind, l um, vds v, id uA, gm/id, fingers, reason
 DEVICES = [
-    ("ota1", "xm1 xm2", "pmos", 0.25, 0.6, 170, 17, 8, "input pair, gm/id for gbw at the lower tail current"),
-    ("ota1", "xmt", "pmos", 0.5, 0.3, 340, 12.5, 34, "tail, vbp density, near 365 ua at its drain voltage"),
-    ("ota1", "xms1 xms2", "nmos", 2.0, 0.3, 410, 11.5, 40, "folding sinks, vbn density, 385 ua at their lower vds, above the tail"),
-    ("ota1", "xmc1 xmc2", "nmos", 0.25, 0.3, 200, 16, 4, "boosted cascodes, small gate for the booster"),
-    ("ota1", "xmp1 xmp2", "pmos", 0.5, 0.15, 100, 12.5, 14, "fixed top sources, vbp density, near 120 ua at 0.2 v"),
-    ("ota1", "xmr1 xmr2", "pmos", 0.5, 0.15, 68, 12.5, 8, "cmfb top sources, small gate on the control node"),
-    ("ota1", "xmq1 xmq2", "pmos", 0.25, 0.3, 200, 18.5, 18, "cascodes, vdsat for the upper swing"),
+    ("ota1", "xm1 xm2", "pmos", 0.25, 0.6, 203.5, 17, 8, "input pair, gm/id for gbw at the lower tail current"),
+    ("ota1", "xmt", "pmos", 0.5, 0.3, 410, 12.5, 41, "tail, vbp density, near 440 ua at its drain voltage"),
+    ("ota1", "xms1 xms2", "nmos", 2.0, 0.3, 492, 11.5, 48, "folding sinks, vbn density, 462 ua at their lower vds, above the tail"),
+    ("ota1", "xmc1 xmc2", "nmos", 0.25, 0.3, 240, 16, 4, "boosted cascodes, small gate for the booster"),
+    ("ota1", "xmp1 xmp2", "pmos", 0.5, 0.15, 121.4, 12.5, 17, "fixed top sources, vbp density, near 145 ua at 0.2 v"),
+    ("ota1", "xmr1 xmr2", "pmos", 0.5, 0.15, 85, 12.5, 10, "cmfb top sources, small gate on the control node"),
+    ("ota1", "xmq1 xmq2", "pmos", 0.25, 0.3, 244.4, 18.5, 22, "cascodes, vdsat for the upper swing"),
     ("ota1", "xmf1 xmf2", "pmos", 2.0, 0.6, 5, 14, 2, "booster follower, long to track the cs threshold"),
-    ("ota1", "xmb1 xmb2", "nmos", 0.13, 0.3, 40, 9.5, 2, "booster cs, sets the folding node near 0.2 v"),
     ("ota1", "xmfb1 xmfb2", "pmos", 0.5, 0.3, 5, 12.5, 1, "booster follower source, vbp density"),
     ("ota1", "xmbl1 xmbl2", "pmos", 0.5, 0.3, 40, 12.5, 4, "booster load, vbp density"),
     ("ota2", "xm1 xm2", "pmos", 0.25, 0.6, 60, 17, 4, "input pair"),

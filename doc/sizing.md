@@ -6,15 +6,14 @@ Each width is the drain current divided by the current density at which the targ
 
 | cell | device | type | ID (uA) | gm/ID (1/V) | W (um) | L (um) | fingers | VGS (V) | fT (GHz) | gm/gds | pair offset sigma (mV) | reason |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ota1 | xm1 xm2 | pmos | 170 | 17 | 146.8 | 0.25 | 8 | 0.44 | 2.76 | 65 | 0.51 | input pair, gm/id for gbw at the lower tail current |
-| ota1 | xmt | pmos | 340 | 12.5 | 238 | 0.5 | 34 | 0.48 | 0.88 | 45 | 0.29 | tail, vbp density, near 365 ua at its drain voltage |
-| ota1 | xms1 xms2 | nmos | 410 | 11.5 | 212 | 2 | 40 | 0.36 | 0.27 | 28 | 0.27 | folding sinks, vbn density, 385 ua at their lower vds, above the tail |
-| ota1 | xmc1 xmc2 | nmos | 200 | 16 | 47 | 0.25 | 4 | 0.40 | 11.39 | 15 | 1.61 | boosted cascodes, small gate for the booster |
-| ota1 | xmp1 xmp2 | pmos | 100 | 12.5 | 80.5 | 0.5 | 14 | 0.48 | 0.73 | 12 | 0.49 | fixed top sources, vbp density, near 120 ua at 0.2 v |
-| ota1 | xmr1 xmr2 | pmos | 68 | 12.5 | 54.8 | 0.5 | 8 | 0.48 | 0.73 | 12 | 0.59 | cmfb top sources, small gate on the control node |
-| ota1 | xmq1 xmq2 | pmos | 200 | 18.5 | 252 | 0.25 | 18 | 0.42 | 2.17 | 43 | 0.39 | cascodes, vdsat for the upper swing |
+| ota1 | xm1 xm2 | pmos | 203.5 | 17 | 176 | 0.25 | 8 | 0.44 | 2.76 | 65 | 0.47 | input pair, gm/id for gbw at the lower tail current |
+| ota1 | xmt | pmos | 410 | 12.5 | 287 | 0.5 | 41 | 0.48 | 0.88 | 45 | 0.26 | tail, vbp density, near 440 ua at its drain voltage |
+| ota1 | xms1 xms2 | nmos | 492 | 11.5 | 254.4 | 2 | 48 | 0.36 | 0.27 | 28 | 0.24 | folding sinks, vbn density, 462 ua at their lower vds, above the tail |
+| ota1 | xmc1 xmc2 | nmos | 240 | 16 | 56.4 | 0.25 | 4 | 0.40 | 11.39 | 15 | 1.47 | boosted cascodes, small gate for the booster |
+| ota1 | xmp1 xmp2 | pmos | 121.4 | 12.5 | 97.75 | 0.5 | 17 | 0.48 | 0.73 | 12 | 0.45 | fixed top sources, vbp density, near 145 ua at 0.2 v |
+| ota1 | xmr1 xmr2 | pmos | 85 | 12.5 | 68.5 | 0.5 | 10 | 0.48 | 0.73 | 12 | 0.53 | cmfb top sources, small gate on the control node |
+| ota1 | xmq1 xmq2 | pmos | 244.4 | 18.5 | 308 | 0.25 | 22 | 0.42 | 2.17 | 43 | 0.35 | cascodes, vdsat for the upper swing |
 | ota1 | xmf1 xmf2 | pmos | 5 | 14 | 17 | 2 | 2 | 0.45 | 0.05 | 294 | 0.53 | booster follower, long to track the cs threshold |
-| ota1 | xmb1 xmb2 | nmos | 40 | 9.5 | 1.5 | 0.13 | 2 | 0.62 | 95.90 | 12 | 12.49 | booster cs, sets the folding node near 0.2 v |
 | ota1 | xmfb1 xmfb2 | pmos | 5 | 12.5 | 3.5 | 0.5 | 1 | 0.48 | 0.88 | 45 | 2.35 | booster follower source, vbp density |
 | ota1 | xmbl1 xmbl2 | pmos | 40 | 12.5 | 28 | 0.5 | 4 | 0.48 | 0.88 | 45 | 0.83 | booster load, vbp density |
 | ota2 | xm1 xm2 | pmos | 60 | 17 | 51.8 | 0.25 | 4 | 0.44 | 2.76 | 65 | 0.86 | input pair |
