@@ -12,7 +12,12 @@ xsup vdd supply
 xref vcm vrefp vrefn vcmi refs
 xib ibias vdd ibias
 xck clk vdd clock
-xin vinp vinn sine amp={amplitude} freq={ftone}
+* the tone's common mode ramps with the supply, so no input sits above a supply at 0 V in the operating point
+vcmtone cmtone 0 pwl(0 0 {tramp} {vcm_ref})
+vtonep tonep cmtone sin(0 {amplitude/2} {ftone} {tclk0} 0 0)
+vtonen tonen cmtone sin(0 {-amplitude/2} {ftone} {tclk0} 0 0)
+rtonep tonep vinp 50
+rtonen tonen vinn 50
 
 * reset from 1 ns after each rising clock edge to 1.5 ns before the falling one
 vrst rst_s 0 pulse(0 {vdd} {tclk0+1n} {edge} {edge} {0.5*period-2.5n-edge} {period})
