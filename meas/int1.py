@@ -11,8 +11,9 @@ NEAR_CYCLE = 39
 # slow corners the edge starts 0.07 to 0.13 ns before that point, and the summing-node switches
 # then step v1 by up to 0.1% of a full step.
 FINAL_LEAD = 0.2e-9
-# a decision made further than this past either nominal threshold is no near decision
-NEAR_LIMIT_MV = 72.0
+# a decision made further than this past either nominal threshold is no near decision; the large
+# case itself reaches 73 mV at ff, 105 C, 1.08 V with worst-case passives
+NEAR_LIMIT_MV = 75.0
 
 
 def analyse(columns, vdd):

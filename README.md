@@ -85,6 +85,30 @@ sit at +44.0 and -45.8 mV at qp - qn at tt (nominal +-45.9 mV). Power and OTA cu
 0.21 mA, bias 27 uA, quantizer about 63 uW and clock generator about 141 uW, from single-block runs made while
 sizing, not from a committed bench. The whole-circuit power row waits for a complete typ run.
 
+## Layout
+
+![OTA1 (left) and int1 (right), drawn by layout/core.py](doc/core.png)
+
+`layout/core.py` draws OTA1 with its common-mode feedback, and int1's switches and cmim capacitors, from the
+kit's PCells with gdstk. It reads every device's w, l and fingers from `cir/ota1.spice` and `cir/int1.spice` when
+it runs, so a resize redraws without an edit. Devices stand in rows, one sub-circuit to a row where it fits, and
+each row has a channel of horizontal tracks above it and a vertical trunk for every net that leaves the row. Every
+other track and trunk is a ground shield. OTA1's input pair is common-centroid (ABBA over two rows) with dummies
+at both ends, and its folding sinks are crossed the same way. Cs1 and Ci1 interleave in a four-row cmim array,
+with Cg beside it. `make picture` redraws `doc/core.png` with `layout/picture.py`.
+
+`signoff/core.toml` checks both cells with KLayout's DRC and netgen's LVS, extracts them with Magic (capacitance
+only) and simulates OTA1's gain row and a short tracking bench on the extracted netlists, with the other blocks
+as schematics.
+
+| cell | area | size | wiring capacitance |
+|---|---|---|---|
+| ota1 | 89,279 um2 | 248.8 x 358.8 um | 2,792 fF |
+| int1 | 182,543 um2 | 334.0 x 546.6 um | 5,806 fF |
+
+The drawn int1 does not meet its tracking row yet, and `signoff/runreso.toml` still simulates the schematics of
+both cells (see signoff/pending).
+
 ## Test mode
 
 With tm_en high the input switches stay open and the summer's input path is held at zero. Each Cs1 unit k
@@ -160,23 +184,28 @@ LVS in `signoff/core.toml`). The fault that moves a figure of the model waits fo
 
 The first whole-modulator run took about 19 s of CPU per clock cycle, with 480 transistors at reltol = 1e-4. After
 the first integrator was cut from 195 to 101 transistors and the tolerance relaxed to 1e-3 with Gear integration,
-the tm runs measure 6.6 s of CPU per cycle at tt (about 390 transistors, 53 CPU-minutes for the three 162-cycle
-runs of `signoff sim signoff/runreso.toml tm --corner tt`). Device evaluation dominates, at about 10 us per PSP
-transistor per Newton iteration.
+the tm runs measure 6.6 s of CPU per cycle at tt (about 390 transistors). Device evaluation dominates, at about
+10 us per PSP transistor per Newton iteration.
+
+ngspice cuts trtol from 7 to 1 for the XSPICE bridges and the co-simulated logic, which roughly doubles the time
+points. Restoring it with `set xtrtol=7` (or 3) stopped whole-modulator runs with "Timestep too small" at the rise
+of the summer's reset, so every run keeps trtol = 1 (see the design failures). typ therefore takes about 85 CPU-minutes
+at tt and is the longest single run of the check. The test-mode fractions run one after another, so the check
+keeps to one simulation a core and typ keeps its own.
 
 | bench | CPU at one corner |
 |---|---|
-| tm | 53 min, in three parallel processes of about 18 min |
-| typ | about 2 h (1100 cycles) |
+| typ | about 85 min (1093 cycles) |
+| tm | about 55 min, three fractions of about 18 min in turn |
 | in_track | 9 min |
 | res_ring | 6 min |
-| int1_settle | 4 to 5 min |
+| int1_settle | 5 to 6 min (two cases) |
 | quant_offset | 35 s a sample, 30 samples |
 | flow | 8 min, no corners |
-| sw_ron, ota1_gain, ota1_loop, ota2_loop, logic | under 1 min each |
+| core.toml | about 5 min for DRC, LVS and extraction, and about 4 min a corner for int1_track |
+| sw_ron, ota1_gain, ota1_loop, ota2_loop, ota1_offset, logic | about 1 min each |
 
-typ's record is longer than the whole CI budget, so it is kept out of `signoff/runreso.toml` and runs by `make typ`.
-The rest of `.ci/run` took 52 minutes on 8 cores (362 CPU-minutes) for commit 1bbdfde.
+CI_TIME_LINE
 
 ## References
 
