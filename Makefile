@@ -30,7 +30,7 @@ tables:
 	$(PYTHON) tools/size.py
 
 typ: logic
-	$(SIGNOFF) sim signoff/runreso.toml typ --corner tt
+	$(SIGNOFF) sim signoff/long/typ.toml typ --corner tt
 
 crossings: logic
 	$(PYTHON) crossings/run.py

@@ -115,16 +115,15 @@ Review of the first circuit
      - serious
      - The power is measured by ``meas`` commands inside the control block, and no deck that runs from its control
        block has ``.meas`` lines. typ prints the implementation loss (ideal_sndr_db - sndr_db) as loss_db.
-     - typ at tt in ``signoff/runreso.toml``, so typ_sndr and power are judged on every run of the check.
+     - typ at tt by ``make typ`` (``signoff/long/typ.toml``). It ran in the check for one commit, which then passed
+       115 minutes against the check's 120, so it stays outside the check while trtol is 1 (pending).
    * - Every deck with the logic runs at trtol = 1, which ngspice forces for XSPICE devices, and doubles the CPU
        time. With ``set xtrtol=7`` the test-mode runs at ss_cold stopped with "Timestep too small" 3.96 ns after
        the clock fell, at the rise of rs.
      - moderate
      - Not fixed. Squaring the RC-delayed edge moved the stop without removing it, and xtrtol = 3 stops at the
-       same place, so every run keeps trtol = 1. typ runs in the check at that setting, and the test-mode
-       fractions run one after another so that typ keeps a core of its own.
-     - tm at every corner and typ at tt in ``signoff/runreso.toml``. The attempts are recorded in the design
-       failures.
+       same place, so every run keeps trtol = 1.
+     - tm at every corner in ``signoff/runreso.toml``. The attempts are recorded in the design failures.
    * - The comparators decide late at ss_cold. Their preamp tails came from an rppd, so the local bias fell to
        about 3.5 uA there, and a decision 1 mV past a threshold took about 1.45 ns from the rise of lat, later
        than the DAC's start. int1_settle only applied large steps, which decide in about 1.0 ns.

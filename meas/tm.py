@@ -71,10 +71,11 @@ NAMES = {(0, 0): "zero", (0, 1): "plus", (1, 0): "minus"}
 
 
 def main():
-    # one fraction at a time, so that the whole check keeps to one simulation a core
+    # the three fractions run as three processes at once, one test each
     folder = record.run_folder()
-    for code, name in NAMES.items():
-        deck.run_all([(folder / name, deck.build("bench/tm.spice", {"selhigh": code[0], "sellow": code[1]}))])
+    jobs = [(folder / name, deck.build("bench/tm.spice", {"selhigh": code[0], "sellow": code[1]}))
+            for code, name in NAMES.items()]
+    deck.run_all(jobs)
     vdd = record.supply()
     results = []
     for code, name in NAMES.items():

@@ -48,42 +48,58 @@ Switch cells shared by the integrators and the summer are in `cir/sw.spice`.
 
 ## Results
 
-All figures are from transistor-level schematic simulation with estimated wire loads; nothing is drawn or
-extracted yet, and the behavioural model is not built. They come from `signoff run
-signoff/runreso.toml` by `.ci/run` in a clean clone of commit 1bbdfde, at tt, ss_cold (1.08 V, -40 C),
-ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C).
+The figures below come from `.ci/run` in a clean clone of commit 490ab4b (`signoff run` on both configurations),
+at tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C). Every row of
+`signoff/runreso.toml` is simulated on the schematics, with the blocks as sg13_lv transistors and the kit's
+resistors and capacitors. The drawn OTA1 and int1 are simulated extracted only in `signoff/core.toml` (rows marked
+extracted). The behavioural model is not built yet.
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | status |
-|---|---|---|---|---|---|---|
-| tm_mean, test-mode mean error (%FS) | 2.0 | 0.78 | 0.78 | 0 | 0.78 | met (note 1) |
-| ota1_gain, least gain over 0.6 Vpp at 1.08 V (dB) | 55 | 59.5 | 57.3 | 56.9 | 59.6 | met |
-| int1_settle, 0.1% settling (ns) | 8.0 | 6.27 | 8.30 | 8.40 | 4.84 | missed at ss, pending |
-| ota1_pm, differential phase margin (deg) | 60 | 80.2 | 80.3 | 80.3 | 78.7 | met |
-| ota1_cmfb_pm (deg) | 45 | 104.3 | 94.5 | 97.3 | 109.7 | met |
-| ota2_pm (deg) | 60 | 81.4 | 82.2 | 82.5 | 78.6 | met |
-| ota2_cmfb_pm (deg) | 45 | 102.0 | 104.5 | 103.6 | 102.4 | met |
-| quant_offset_upper, sigma of 30 samples (mV) | 12 | 4.17 | | | | met, tt only |
-| quant_offset_lower, sigma of 30 samples (mV) | 12 | 3.24 | | | | met, tt only |
-| res_ring_f0, resonator zero (kHz) | 550 to 605 | 576.3 | 576.0 | 575.1 | 578.3 | met |
-| res_ring_decay, per cycle (%) | 0.2 | 0.030 | 0.057 | 0.049 | 0.026 | met |
-| in_track_sndr, sampled input over Nyquist (dB) | 70 | 72.8 | 77.8 | 73.1 | 73.7 | met (note 2) |
-| logic_bench, logic_reset | 0 | 0, 0 | | | | met |
-| flow_routed, flow_setup, flow_hold | 0 | 0, 6.19 ns, 0.098 ns | | | | met |
-| typ_sndr, power | 54 dB, 2.0 mW | | | | | not run yet, pending |
-| sndr_model, model_match | 58 dB, 1 %FS | | | | | model not built, pending |
+| row | limit | tt | ss_cold | ss_hot | ff_cold | netlist | status |
+|---|---|---|---|---|---|---|---|
+| tm_mean, test-mode mean error (%FS) | 2.0 | 0.78 | 0.78 | 0.78 | 0.78 | schematic | met |
+| typ_sndr, SNDR of the typ record (dB) | 54 | no complete run | | | | schematic | open, by make typ (note 4) |
+| power, VDD and references (mW) | 2.0 | no complete run | | | | schematic | open, by make typ (note 4) |
+| ota1_gain, least gain over 0.6 Vpp at 1.08 V (dB) | 55 | 59.6 | 57.6 | 57.6 | 59.7 | schematic | met |
+| ota1_gain on the drawn OTA1 (dB) | 55 | 59.5 | 57.6 | 57.6 | 59.6 | extracted | met |
+| int1_settle, 0.1% settling, worse of two cases (ns) | 8.0 | 5.52 | 7.16 | 7.44 | 4.43 | schematic | met (note 1) |
+| ota1_pm, differential phase margin (deg) | 60 | 78.4 | 78.7 | 78.4 | 76.7 | schematic | met |
+| ota1_cmfb_pm (deg) | 45 | 126.8 | 130.8 | 123.8 | 125.5 | schematic | met |
+| ota1_boost_pm, worse booster loop (deg) | 60 | 67.8 | 72.4 | 68.2 | 70.1 | schematic | met |
+| ota2_pm (deg) | 60 | 81.4 | 82.2 | 82.5 | 78.6 | schematic | met |
+| ota2_cmfb_pm (deg) | 45 | 102.0 | 104.5 | 103.6 | 102.4 | schematic | met |
+| ota2_boost_pm, worse booster loop (deg) | 60 | 65.8 | 72.4 | 66.4 | 66.5 | schematic | met |
+| quant_offset_upper, sigma of 30 samples (mV) | 12 | 4.94 | | | | schematic | met, tt only |
+| quant_offset_lower, sigma of 30 samples (mV) | 12 | 5.43 | | | | schematic | met, tt only |
+| ota1_offset, sigma of 30 samples (mV) | 1.0 | 0.818 | | | | schematic | met, tt only |
+| res_ring_f0, resonator zero (kHz) | 550 to 605 | 576.5 | 575.0 | 574.7 | 578.7 | schematic | met |
+| res_ring_decay, per cycle (%) | 0.2 | 0.029 | 0.056 | 0.047 | 0.025 | schematic | met |
+| in_track_sndr, sampled input over Nyquist (dB) | 70 | 67.4 | no figure | 71.0 | 66.1 | schematic | missed, open (note 2) |
+| int1_track_sndr, drawn int1 (dB) | 70 | 63.2 | 35.3 | 37.8 | 64.8 | extracted | missed, open (note 3) |
+| bsw_bottom_min, lowest bootstrap bottom plate (V) | -0.2 | -0.094 | -0.164 | -0.116 | -0.074 | schematic | met |
+| logic_bench, logic_reset | 0 | 0, 0 | | | | RTL | met |
+| flow_routed, flow_setup, flow_hold | 0 | 0, 6.19 ns, 0.098 ns | | | | routed | met |
+| sndr_model, model_match | 58 dB, 1 %FS | | | | | model | model not built, open |
 
-1. The test-mode sums were 0, +63 and -63 at tt, 0, +64 and -63 at ss_cold, 0, +64 and -64 at ss_hot, and 0, +63
-   and -64 at ff_cold, every test passing in the logic as well.
-2. The bench reads the move of v1 across each p2. Reading v1 at the end of p2 instead missed at ss_cold (40.6 dB in
-   the CI run of e77616a), because the reset transmission gate (7 kohm at ss_cold against Ci1) cannot clear the
-   integrator within one p1. The gain error stays within -0.32%.
+1. settle_ns counts from the 50% rise of p2 to the last exit from a 0.1% band of the step, with the final value
+   read 0.2 ns before the 50% fall of p2. At the slow corners p2 starts to fall 0.07 to 0.13 ns before the
+   point read earlier (0.05 ns before the fall), and the summing-node switches then move v1 by up to 0.1% of the
+   step. Read that earlier way, the same design gives 9.05 ns at ss_cold (the OTA1 runs of commit f137d92). At
+   t = 0.75 the large case already decides 2 to 9 mV past the lower threshold, in 0.97 ns from the rise of lat at
+   ss_cold.
+2. in_track regressed with this round's OTA1: at tt it reads 73.1 dB with the earlier OTA1 put back. At ss_cold
+   ngspice stopped with "Timestep too small" at 3.05 us. Both are in signoff/pending.
+3. The int1_track figures are from `signoff run signoff/core.toml` at commit c432458, whose bench starts from a
+   clean operating point. The CI run of 490ab4b read 62.8, 31.6, 37.6 and 64.7 dB.
 
-The switch on-resistances printed by `signoff sim signoff/runreso.toml sw_ron` at tt, ss_cold, ss_hot and ff_cold
-are 0.55, 0.83, 0.85 and 0.40 kohm for the input switch, 0.61, 0.98, 0.96 and 0.45 kohm for the summer's input
-switch, and 0.37, 7.1, 0.94 and 0.17 kohm for the transmission gate on the 0.1 pF nodes. The quantizer thresholds
-sit at +44.0 and -45.8 mV at qp - qn at tt (nominal +-45.9 mV). Power and OTA currents at tt: OTA1 0.89 mA, OTA2
-0.21 mA, bias 27 uA, quantizer about 63 uW and clock generator about 141 uW, from single-block runs made while
-sizing, not from a committed bench. The whole-circuit power row waits for a complete typ run.
+4. typ ran in the check of 490ab4b but had not ended after 92 CPU-minutes when this was written, and it now runs
+   outside the check. A 16-cycle copy of typ at tt drew 1.49 mW (1.46 mW from VDD) before OTA1 was scaled by 1.2.
+
+The test-mode sums were 0, +63 and -64 at tt, 0, +64 and -63 at ss_cold and ss_hot, and 0, +63 and -63 at
+ff_cold, every test passing in the logic as well. The switch on-resistances printed by sw_ron at tt,
+ss_cold, ss_hot and ff_cold are 0.57, 0.90, 0.89 and 0.42 kohm for the input switch (bsw4), 0.61, 0.98, 0.96 and
+0.45 kohm for the summer's input switch, and 0.53, 9.32, 1.34 and 0.25 kohm for OTA1's CMFB switches (0.04, 0.84,
+0.12 and 0.02 ns against their 40 fF). Without mismatch the quantizer thresholds measure +62.7 and -60.5 mV at qp - qn
+at tt (quant_offset at commit 889d98c), against +-62.6 mV nominal at t = 0.75.
 
 ## Layout
 
@@ -161,8 +177,8 @@ in `meas/`, with their tests in `tests/`.
 
 | bench | what it runs | figures |
 |---|---|---|
-| tm | the whole modulator in test mode, the three fractions one after another | err_pct, the three sums, logic_passes |
-| typ | the whole modulator in normal mode, 64 warm-up cycles, 1024 samples of a -3 dBFS tone in bin 5, Hann window, at tt | sndr_db, ideal_sndr_db, loss_db, power_mw, v1_peak_v, v2_peak_v, int_rst_max_v |
+| tm | the whole modulator in test mode, one process for each fraction | err_pct, the three sums, logic_passes |
+| typ | the whole modulator in normal mode, 64 warm-up cycles, 1024 samples of a -3 dBFS tone in bin 5, Hann window, at tt (`signoff/long/typ.toml`, by `make typ`) | sndr_db, ideal_sndr_db, loss_db, power_mw, v1_peak_v, v2_peak_v, int_rst_max_v |
 | ota1_gain | OTA1 in a DC servo at 1.08 V | gain_min_db over a 0.6 Vpp swing |
 | ota1_loop, ota2_loop | AC loop gain at the integrator's feedback factor and load, and each booster loop broken by a Tian probe at its output (`meas/probe.py` moves the cascode gates onto probe nets) | pm_dm_deg, pm_cm_deg, pm_boost_deg, ugf_dm_mhz |
 | ota1_offset | OTA1 in a DC servo, 30 fixed-seed samples | offset_mv |
@@ -189,14 +205,14 @@ the tm runs measure 6.6 s of CPU per cycle at tt (about 390 transistors). Device
 
 ngspice cuts trtol from 7 to 1 for the XSPICE bridges and the co-simulated logic, which roughly doubles the time
 points. Restoring it with `set xtrtol=7` (or 3) stopped whole-modulator runs with "Timestep too small" at the rise
-of the summer's reset, so every run keeps trtol = 1 (see the design failures). typ therefore takes about 85 CPU-minutes
-at tt and is the longest single run of the check. The test-mode fractions run one after another, so the check
-keeps to one simulation a core and typ keeps its own.
+of the summer's reset, so every run keeps trtol = 1 (see the design failures). typ then takes more than 92
+CPU-minutes at tt (over 5 s a cycle). With typ in the check, the run of commit 490ab4b had passed 115 minutes of the
+check's 120 with typ still running, so typ runs by `make typ` from `signoff/long/typ.toml`.
 
 | bench | CPU at one corner |
 |---|---|
-| typ | about 85 min (1093 cycles) |
-| tm | about 55 min, three fractions of about 18 min in turn |
+| typ | over 92 min (1093 cycles), outside the check |
+| tm | about 55 min, in three parallel processes of about 18 to 20 min |
 | in_track | 9 min |
 | res_ring | 6 min |
 | int1_settle | 5 to 6 min (two cases) |
@@ -205,7 +221,8 @@ keeps to one simulation a core and typ keeps its own.
 | core.toml | about 5 min for DRC, LVS and extraction, and about 4 min a corner for int1_track |
 | sw_ron, ota1_gain, ota1_loop, ota2_loop, ota1_offset, logic | about 1 min each |
 
-CI_TIME_LINE
+The check without typ took 52 minutes on 8 cores (362 CPU-minutes) for commit 1bbdfde; this round adds sw_ron,
+ota1_offset, the second settling case and `signoff/core.toml`, whose run takes about 10 minutes beside it.
 
 ## References
 

@@ -161,6 +161,14 @@ Each entry is a failure met while designing, with its cause and its fix.
   (-61.6 and -64.2 mV) and at ss, 105 C with best-case passives, so the bench stopped. It moves 0.9 mV nearer
   now (-65.9 mV at ss_cold, decided in 1.04 ns).
 
+- **Sampled input lost about 5 dB after the merge.** In the check of commit 490ab4b in_track read 67.4 dB at tt,
+  71.0 dB at ss_hot and 66.1 dB at ff_cold (72.8, 73.1 and 73.7 dB at commit 1bbdfde), and stopped at ss_cold
+  with "Timestep too small" at 3.05 us, with trouble at node vdd. The gain error stayed within -0.18%, so the loss
+  is distortion or a spur, not gain. At the fast, hot crossing the loss was one spur at fs/3. At tt the bench
+  read 73.1 dB with the earlier OTA1 put back and 67.2 dB with the earlier bsw4 put back, so the loss comes with
+  the resized OTA1 (main devices scaled by 1.2, three-device booster stack, 8/16 um CMFB switches with 40 fF
+  capacitors). Which of those changes costs it is not found yet, and the row stands in the open list.
+
 ## Simulation settings
 
 - **typ never gave a figure.** The deck held `.meas` lines beside a control block that calls `run`, so ngspice in
@@ -180,6 +188,11 @@ Each entry is a failure met while designing, with its cause and its fix.
   1.922 us, 2.9 ns after the fall. The stop therefore follows the summer's reset, not the slow edge, so the extra
   inverters were taken out, and every run stays at trtol 1, which ngspice chooses for XSPICE devices and at which
   every whole-modulator run so far has completed.
+
+- **typ too long for the check at trtol 1.** With typ in the main configuration and the test-mode fractions run one
+  after another, the check of commit 490ab4b on 8 cores had passed 115 minutes with typ at 92 CPU-minutes and still
+  running, against the 120-minute limit. typ went back to `signoff/long/typ.toml` and `make typ`, and the
+  fractions run at once again.
 
 ## Layout
 
