@@ -40,17 +40,22 @@ xota2 g2n g2p v2p v2n vcm vbp vbpc vbn vbnc p1 p1b p2 p2b vdd 0 ota2
 xsum vinp vinn v1p v1n v2p v2n vcmi tmen qp qn rs p1 p1b p1d p1db vdd 0 ffsum
 
 .save v(clk) v(v1p) v(v1n) v(vinp) v(vinn)
-.tran 0.25n {tstop} 0 0.5n
+* Steps are held to 0.1 ns. At 0.5 ns ngspice stepped across the slow rc edge of the summer
+* reset delay at ss_cold and stopped with Timestep too small where rs rose.
+.tran 0.25n {tstop} 0 0.1n
 
 .control
 run
-linearize v(clk) v(v1p) v(v1n) v(vinp) v(vinn)
+* The record keeps the simulator's own time points. On the 0.25 ns grid of linearize the 100 ps
+* clock edges moved the read instants by up to 0.1 ns in a pattern that repeats every three
+* cycles, and v1, still settling from the reset at the fall of clk, turned that into a spur at fs/3.
 let clk = v(clk)
 let v1 = v(v1p)-v(v1n)
 let vin = v(vinp)-v(vinn)
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+* time points can lie 10 fs apart, which 8 digits do not tell apart
+option numdgt=12
 wrdata track.txt clk v1 vin
 .endc
 .end
