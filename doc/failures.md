@@ -67,9 +67,11 @@ Each entry is a failure met while designing, with its cause and its fix.
 - **Sampled input short of 70 dB at the fast, hot crossings.** in_track reads 68.3 dB at ff_hot_lv and 68.7 dB at
   ff_wcs_hot_lv. The error is one spur at a third of the clock rate (bin 48 of 144, -68.5 dBc), while the harmonics
   stay under -89 dBc. The same run with the former bsw4 sizes reads 68.0 dB, so the bottom-plate fix did not cause
-  it. The cause is still open.
+  it. The spur is the read of v1 on the 0.25 ns grid of linearize (see the entries on the record's time grid),
+  and these crossings have not been rerun since the bench writes the simulator's own points.
 - **Time step too small in the tracking bench at ss_cold_hv.** in_track stopped at 2.17 us at ss, -40 C and 1.32 V,
-  with the trouble at vdd. No figure came from that crossing.
+  with the trouble at vdd. No figure came from that crossing. The same stop at ss_cold came from steps of 0.5 ns
+  across the summer reset delay (see the entry on rs), and this crossing has not been rerun with the 0.1 ns steps.
 - **Integrator input common mode floating in reset.** Shorting gp to gn left the OTA input common mode to the charge
   on Ci1, which sat near the output common mode after power-up and pushed the PMOS pair toward cut-off. The reset
   also ties gp to VCMI now.
@@ -161,13 +163,36 @@ Each entry is a failure met while designing, with its cause and its fix.
   (-61.6 and -64.2 mV) and at ss, 105 C with best-case passives, so the bench stopped. It moves 0.9 mV nearer
   now (-65.9 mV at ss_cold, decided in 1.04 ns).
 
-- **Sampled input lost about 5 dB after the merge.** In the check of commit 490ab4b in_track read 67.4 dB at tt,
-  71.0 dB at ss_hot and 66.1 dB at ff_cold (72.8, 73.1 and 73.7 dB at commit 1bbdfde), and stopped at ss_cold
-  with "Timestep too small" at 3.05 us, with trouble at node vdd. The gain error stayed within -0.18%, so the loss
-  is distortion or a spur, not gain. At the fast, hot crossing the loss was one spur at fs/3. At tt the bench
-  read 73.1 dB with the earlier OTA1 put back and 67.2 dB with the earlier bsw4 put back, so the loss comes with
-  the resized OTA1 (main devices scaled by 1.2, three-device booster stack, 8/16 um CMFB switches with 40 fF
-  capacitors). Which of those changes costs it is not found yet, and the row stands in the open list.
+- **Sampled input lost to the record's time grid.** In the check of commit 490ab4b in_track read 67.4 dB at tt,
+  71.0 dB at ss_hot and 66.1 dB at ff_cold (72.8, 73.1 and 73.7 dB at commit 1bbdfde). At tt the loss was one
+  spur at fs/3 (bin 48 of 144, -69.3 dBc), with the harmonics at -86 dBc and below, and it sat in the value of v1
+  read at the fall of clk. linearize had put the record on a 0.25 ns grid, on which a 100 ps clock edge is placed
+  up to 0.1 ns off, and a clock period of 83 1/3 grid steps repeats that error every three cycles. v1 is still
+  settling from the reset at that instant, at 1.8 mV/ns with this round's OTA1 and 0.9 mV/ns with the OTA1 of
+  commit 9080c34, so the read moved by up to about 0.2 mV. Each of this round's OTA1 changes undone alone gave
+  68.0 dB (main devices at the earlier sizes), 69.0 dB (one booster device) and 69.3 dB (2/4 um CMFB switches and
+  200 fF capacitors) at tt, and the same tt run written on the simulator's own time points read 82.9 dB with no
+  spur. OTA1 was therefore left as it is, and the bench writes the simulator's points. The runs of commit b0e5238
+  read 84.8 dB at tt, 83.8 dB at ss_hot and 81.4 dB at ff_cold.
+- **Tracking bench stopped where rs rises.** in_track stopped at ss_cold with "Timestep too small" at 3.05 us,
+  with trouble at node vdd, 4.2 ns after the clock fell. ngspice had let its steps grow to 0.45 and 0.5 ns while
+  the rc-delayed edge in clkgen crept through the inverter ahead of the rs NAND, and the next step, across the
+  NAND's switching, could not be completed. The bench holds its steps to 0.1 ns now, which costs about 17% more
+  CPU at tt, and ss_cold completes.
+- **Sampled input compressed at ss_cold.** With the run complete, in_track reads 50.4 dB at ss_cold (the deck of
+  commit b0e5238), with a gain error of -0.71%, a third harmonic at -51 dBc and a fifth at -60 dBc. The charge
+  sampled on Cs1 is linear to -100 dBc, so the loss is in the transfer to v1. OTA1's gain falls to about 46 dB at
+  the peaks of the tone (1.1 mV between the summing nodes for 0.229 V at v1, against about 60 dB near zero). Its
+  output common mode settles at 0.486 to 0.489 V at the end of p2 (from cycle 18 on), 61 to 64 mV under VCM, so the
+  lower output reaches 0.362 V there. The top sources balance with ctl at 0.501 V against 0.526 V at vbp, so even a
+  complete share would leave the common mode 25 mV under VCM. The share is not complete either. At the end of p1
+  ctl sits 1.7 mV above the output common mode, where the refreshed capacitors hold 23.5 mV below it, as the 40 fF
+  capacitors move ctl only about a third of the way against Cc and the control gates. In p2 the common mode drifts
+  down by another 17 mV. The OTA1 of commit 9080c34 reads 49.3 dB there too, and 2/4 um CMFB switches with 40 fF
+  capacitors read 50.9 dB, so neither this round's OTA1 nor the CMFB switch size causes it. Fixed top sources
+  widened from 97.75 to 115 um, to lift the point where ctl balances, read 50.7 dB, so that is not the fix either.
+  What else changed since commit 1bbdfde, which read 77.8 dB at ss_cold with the OTA1 of 9080c34, is not found yet.
+  This is open.
 
 ## Simulation settings
 
