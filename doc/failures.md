@@ -67,11 +67,11 @@ Each entry is a failure met while designing, with its cause and its fix.
 - **Sampled input short of 70 dB at the fast, hot crossings.** in_track reads 68.3 dB at ff_hot_lv and 68.7 dB at
   ff_wcs_hot_lv. The error is one spur at a third of the clock rate (bin 48 of 144, -68.5 dBc), while the harmonics
   stay under -89 dBc. The same run with the former bsw4 sizes reads 68.0 dB, so the bottom-plate fix did not cause
-  it. The spur is the read of v1 on the 0.25 ns grid of linearize (see the entries on the record's time grid),
-  and these crossings have not been rerun since the bench writes the simulator's own points.
+  it. The spur was the read of v1 on the 0.25 ns grid of linearize (see the entry on the record's time grid).
+  With the deck of commit b0e5238 the bench reads 89.8 dB at ff_hot_lv. ff_wcs_hot_lv has not been rerun.
 - **Time step too small in the tracking bench at ss_cold_hv.** in_track stopped at 2.17 us at ss, -40 C and 1.32 V,
-  with the trouble at vdd. No figure came from that crossing. The same stop at ss_cold came from steps of 0.5 ns
-  across the summer reset delay (see the entry on rs), and this crossing has not been rerun with the 0.1 ns steps.
+  with the trouble at vdd. The same stop at ss_cold came from steps of 0.5 ns across the summer reset delay (see
+  the entry on rs). With the 0.1 ns steps of commit b0e5238 the crossing completes and reads 83.6 dB.
 - **Integrator input common mode floating in reset.** Shorting gp to gn left the OTA input common mode to the charge
   on Ci1, which sat near the output common mode after power-up and pushed the PMOS pair toward cut-off. The reset
   also ties gp to VCMI now.
@@ -192,7 +192,7 @@ Each entry is a failure met while designing, with its cause and its fix.
   capacitors read 50.9 dB, so neither this round's OTA1 nor the CMFB switch size causes it. Fixed top sources
   widened from 97.75 to 115 um, to lift the point where ctl balances, read 50.7 dB, so that is not the fix either.
   What else changed since commit 1bbdfde, which read 77.8 dB at ss_cold with the OTA1 of 9080c34, is not found yet.
-  This is open.
+  At ss, -40 C and 1.32 V the same deck reads 83.6 dB, so the loss comes with the 1.08 V supply. This is open.
 
 ## Simulation settings
 
