@@ -3,7 +3,9 @@ runreso drawn first integrator, a -1 dBFS 9 MHz tone over a short record
 
 .param period={1/fclk} edge=0.2n
 * both integrators are reset inside every p1, so v1 moves in p2 by b1 times the sampled x
-.param samples=16 tonebin=3 first=6
+* The record starts 14 cycles after the clock, because OTA1's output common mode rises from near 0 V
+* for about 12 cycles at ss_cold and the earlier samples are clipped.
+.param samples=16 tonebin=3 first=14
 .param ftone={tonebin*fclk/samples} amplitude={0.5*pwr(10,-1/20)}
 .param tstop={tclk0+(first+samples+1)*period}
 

@@ -26,6 +26,10 @@ TALL_FINGER = 18.0
 CAP_GAP = 4.5
 ROW_WIDTH = 180.0
 SIGNAL = r"a[pn]\d|s[pn]|g[pn]|v1[pn]|cg[pn]|vin[pn]|out[pn]|x[pn]|in[pn]"
+# Quiet nets run between ground shields, wide ones with a free track on each side, and spaced nets keep
+# a free track from their neighbours. A cell with no entry shields every net.
+ROUTING = {"int1": {"quiet": r"s[pn]|g[pn]|cg[pn]|v1[pn]|vin[pn]|a[pn]\d|xdac_b[pn][pn]",
+                    "wide": r"s[pn]|g[pn]|v1[pn]", "spaced": r"p[12]d?b?|cksb?", "gap": 2.0}}
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim"}
 
@@ -275,16 +279,31 @@ class Device:
         return [(bottom_net, bottom[0], bottom[1], 3), (top_net, exit_x, mid, 3)]
 
 
-def draw_cell(name, rows, labels, ports, ground="vss"):
+def draw_cell(name, rows, labels, ports, ground="vss", routing=None):
     """Rows of devices, a channel of tracks above each row, and a trunk for every net that leaves its row."""
+    routing = routing or {}
+    quiet = routing.get("quiet")
+    gap = routing.get("gap", DEVICE_GAP)
     cell = gdstk.Cell(name)
     sheet = Sheet(cell)
 
     def label(net, level, x, y):
         cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=METAL[level][0], texttype=25))
 
-    # Every other track and trunk is a ground shield, because unshielded neighbours running the
-    # height of the cell coupled tens of fF between the summing nodes, the Cs plates and Cg.
+    def shielded(net):
+        return net is not None and (quiet is None or re.fullmatch(quiet, net) is not None)
+
+    def matches(key, net):
+        return key in routing and re.fullmatch(routing[key], net) is not None
+
+    # Unshielded neighbours running the height of the cell coupled tens of fF between the summing
+    # nodes, the Cs plates and Cg, so those nets run between ground shields. Shields on every net
+    # loaded the bootstrap gate and the clock lines instead, so the others share the channel unshielded.
+    rows_of = {}
+    for row in rows:
+        for net in {net for device in row for net in device.spec["pins"]}:
+            rows_of[net] = rows_of.get(net, 0) + 1
+
     y = 0.0
     channels = []
     for row in rows:
@@ -294,59 +313,96 @@ def draw_cell(name, rows, labels, ports, ground="vss"):
         for device in row:
             x -= device.left
             terminals += device.draw(sheet, x, y)
-            x += device.right + (CAP_GAP if device.kind == "cmim" else DEVICE_GAP)
+            x += device.right + (CAP_GAP if device.kind == "cmim" else gap)
         row_top = y + max(device.top for device in row)
 
-        # stubs up into the channel
-        nets = sorted({net for net, *_ in terminals}, key=lambda n: min(t[1] for t in terminals if t[0] == n))
+        # stubs up into the channel, with the nets that stay in the row nearest it when only some are quiet
+        span = {net: [t[1] for t in terminals if t[0] == net] for net, *_ in terminals}
+        nets = sorted(span, key=lambda n: (bool(quiet) and (rows_of[n] > 1 or n in ports), min(span[n])))
+
+        # slots up the channel: a net, a shield (None) or a free track ("")
+        slots = [None]
+        for net in nets:
+            if shielded(net):
+                free = [""] if matches("wide", net) else []
+                slots += ([None] if slots[-1] is not None else []) + free + [net] + free + [None]
+            elif matches("spaced", net):
+                slots += ([""] if slots[-1] else []) + [net, ""]
+            else:
+                slots.append(net)
         base = row_top + 1.0
-        track = {net: base + (2 * k + 1) * TRACK for k, net in enumerate(nets)}
-        shields = [base + 2 * k * TRACK for k in range(len(nets) + 1)]
+        track = {net: base + k * TRACK for k, net in enumerate(slots) if net}
+
+        def neighbour(k, step):
+            k += step
+            while 0 <= k < len(slots) and slots[k] == "":
+                k += step
+            return slots[k] if 0 <= k < len(slots) else None
+
+        shields = [(base + k * TRACK, neighbour(k, -1), neighbour(k, 1))
+                   for k, net in enumerate(slots) if net is None]
         for net, tx, ty, level in terminals:
             if level == 2:
                 sheet.via(2, tx, ty)
             sheet.vline(3, tx, ty, track[net])
             sheet.via(3, tx, track[net])
-        channels.append((x, track, terminals, shields))
-        y = shields[-1] + 1.0
+        channels.append((x, track, terminals, shields, any(d.kind == "cmim" for d in row)))
+        y = base + (len(slots) - 1) * TRACK + 1.0
 
-    # nets that leave their row or are ports get trunks, ground last
-    width = max(x for x, *_ in channels)
-    rows_of = {}
-    for _, track, _, _ in channels:
-        for net in track:
-            rows_of[net] = rows_of.get(net, 0) + 1
+    # nets that leave their row or are ports get trunks
+    # Trunks are Metal5 and may pass over transistor rows, whose wiring stops at Metal4, so with
+    # quiet nets they start right of the widest row of capacitors instead of the widest row.
+    width = max(x for x, *_, plates in channels if plates or not quiet)
     spare = [net for net in ports if net not in rows_of]
     # The two sides of a differential pair sit on neighbouring trunks, so their tracks are as long,
     # and the signal path takes the trunks nearest the rows.
     every = sorted((net for net in rows_of if (rows_of[net] > 1 or net in ports) and net != ground),
                    key=lambda net: (not re.fullmatch(SIGNAL, net), re.sub("[pn]", "", net), net))
-    every += spare + [ground]
-    trunk = {net: width + 2.0 + (2 * k + 1) * TRUNK for k, net in enumerate(every)}
-    guards = [width + 2.0 + 2 * k * TRUNK for k in range(len(every))]
+    # ground takes the first trunk when only some nets are shielded, so the shields stop short of the others
+    every = ([ground] + every + spare) if quiet else (every + spare + [ground])
+    lanes = []
+    for net in every:
+        if shielded(net) and net != ground and lanes and lanes[-1] is not None:
+            lanes.append(None)
+        lanes.append(net)
+        if shielded(net) and net != ground:
+            lanes.append(None)
+    if quiet is None:
+        lanes = [None] + [net for net in every for net in (net, None)][:-1]
+    trunk = {net: width + 2.0 + k * TRUNK for k, net in enumerate(lanes) if net is not None}
+    guards = [width + 2.0 + k * TRUNK for k, net in enumerate(lanes) if net is None]
+    reach = guards[-1] if guards else trunk[ground]
 
-    for _, track, terminals, shields in channels:
+    for _, track, terminals, shields, _ in channels:
         for net, ty in track.items():
             xs = [t[1] for t in terminals if t[0] == net]
             if net in trunk:
-                sheet.hline(4, ty, min(xs), trunk[net])
+                sheet.hline(4, ty, min(xs + [trunk[net]]), max(xs + [trunk[net]]))
                 sheet.via(4, trunk[net], ty)
+                # a trunk over the row can land next to a stub's via, so close the notch between the pads
+                for tx in xs:
+                    if 0 < abs(tx - trunk[net]) < 0.6:
+                        sheet.hline(4, ty, tx, trunk[net], width=0.39)
             else:
                 sheet.hline(4, ty, min(xs), max(xs))
                 if net in labels:
                     label(net, 4, min(xs), ty)
-        for ty in shields:
-            sheet.hline(4, ty, 0.0, trunk[ground])
+
+        # the lowest shield of each row runs under every guard and ties them to ground
+        for k, (ty, below, above) in enumerate(shields):
+            end = max([trunk[ground], reach if k == 0 else 0.0]
+                      + [trunk[net] for net in (below, above) if shielded(net) and net in trunk])
+            sheet.hline(4, ty, 0.0, end)
             sheet.via(4, trunk[ground], ty)
         for gx in guards:
-            sheet.via(4, gx, shields[0])
+            sheet.via(4, gx, shields[0][0])
 
-    low = min(shields[0] for *_, shields in channels)
-    high = max(shields[-1] for *_, shields in channels)
+    low = min(shields[0][0] for _, _, _, shields, _ in channels)
+    high = max(max([*track.values()] + [s[0] for s in shields]) for _, track, _, shields, _ in channels)
     for gx in guards:
         sheet.vline(5, gx, low, high, width=0.4)
     for net in every:
-        ys = [track[net] for _, track, _, _ in channels if net in track] or [high - 2.0, high]
+        ys = [track[net] for _, track, *_ in channels if net in track] or [high - 2.0, high]
         if net == ground:
             ys = [low, high]
         sheet.vline(5, trunk[net], min(ys), max(ys), width=0.4)
@@ -356,14 +412,14 @@ def draw_cell(name, rows, labels, ports, ground="vss"):
     return cell
 
 
-def pack(devices, width=ROW_WIDTH):
+def pack(devices, width=ROW_WIDTH, gap=DEVICE_GAP):
     rows, row, used = [], [], 0.0
     for device in devices:
         if row and used + device.width > width:
             rows.append(row)
             row, used = [], 0.0
         row.append(device)
-        used += device.width + DEVICE_GAP
+        used += device.width + gap
     return rows + ([row] if row else [])
 
 
@@ -402,8 +458,20 @@ def int1_plan(devices):
     # Each sub-circuit has rows of its own, so its inner nets stay in one row and never reach the
     # trunks: a bootstrap gate that ran the height of the cell lost most of its boost to the wiring.
     rest = list(devices)
-    groups = [take(rest, rf"xdac_x(mux|inv|sp|sn){k}.*") for k in range(4)]
-    groups += [take(rest, r"xdac_.*"), take(rest, r"xbp_.*"), take(rest, r"xbn_.*")]
+    units = [take(rest, rf"xdac_x(mux|inv|sp|sn){k}.*") for k in range(4)]
+    groups = [take(rest, r"xdac_.*")] + units
+
+    # the clock gate between the two bootstrap drivers, and each driver ordered so that the boosted
+    # gate and the capacitor's top plate run over as few devices as possible
+    order = ["xmctlup", "xmctln", "xmctlp", "xmbot", "xcb", "xmtop", "xmpass", "xmprot", "xmoff", "xmin",
+             "xmain0", "xmain1", "xmain2", "xmain3"]
+    for side in ("xbp", "xbn"):
+        driver = {d["name"]: d for d in take(rest, side + r"_.*")}
+        groups.append([driver[f"{side}_{stem}"] for stem in order])
+        if side == "xbp":
+            groups.append(take(rest, r"xck.*"))
+    # the resonator switches next to the drivers, so the clock lines they share stay short
+    groups.append(take(rest, r"xg[pns]_.*"))
 
     # cs1 and ci1 units interleaved in rows abba, cg beside them
     named = {d["name"]: d for d in devices}
@@ -420,7 +488,7 @@ def int1_plan(devices):
     groups[-1] += [named["xcgp"], named["xcgn"]]
     take(rest, r"xc[si][pn]\d", r"xcg[pn]")
 
-    groups += [take(rest, r"x(s[12][pn]|rg|rc|rv)_.*"), take(rest, r"xg[pns]_.*"), rest]
+    groups += [take(rest, r"x(s[12][pn]|rg|rc|rv)_.*"), rest]
     return groups
 
 
@@ -448,10 +516,12 @@ def main():
     Device.taps = library
 
     for name, (devices, groups) in jobs.items():
-        rows = [row for group in groups if group for row in pack([Device(d, library) for d in group])]
+        routing = ROUTING.get(name, {})
+        gap = routing.get("gap", DEVICE_GAP)
+        rows = [row for group in groups if group for row in pack([Device(d, library) for d in group], gap=gap)]
         labels = {net for d in devices for net in d["pins"] if "_" not in net or net in subckts[name]["ports"]}
         labels |= set(subckts[name]["ports"])
-        top = draw_cell(name, rows, labels, subckts[name]["ports"])
+        top = draw_cell(name, rows, labels, subckts[name]["ports"], routing=routing)
         gds = gdstk.Library(name, unit=1e-6, precision=1e-9)
         gds.add(top, *top.dependencies(True))
         gds.write_gds(str(BUILD / f"{name}.gds"))
