@@ -26,10 +26,10 @@ TALL_FINGER = 18.0
 CAP_GAP = 4.5
 ROW_WIDTH = 180.0
 SIGNAL = r"a[pn]\d|s[pn]|g[pn]|v1[pn]|cg[pn]|vin[pn]|out[pn]|x[pn]|in[pn]"
-# Quiet nets run between ground shields, wide ones with a free track on each side, and spaced nets keep
-# a free track from their neighbours. A cell with no entry shields every net.
+# Quiet nets run between ground shields and spaced nets keep a free track from their neighbours. A cell
+# with no entry shields every net.
 ROUTING = {"int1": {"quiet": r"s[pn]|g[pn]|cg[pn]|v1[pn]|vin[pn]|a[pn]\d|xdac_b[pn][pn]",
-                    "wide": r"s[pn]|g[pn]|v1[pn]", "spaced": r"p[12]d?b?|cksb?", "gap": 2.0}}
+                    "spaced": r"p[12]d?b?|cksb?", "gap": 2.0}}
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim"}
 
@@ -324,8 +324,7 @@ def draw_cell(name, rows, labels, ports, ground="vss", routing=None):
         slots = [None]
         for net in nets:
             if shielded(net):
-                free = [""] if matches("wide", net) else []
-                slots += ([None] if slots[-1] is not None else []) + free + [net] + free + [None]
+                slots += ([None] if slots[-1] is not None else []) + [net, None]
             elif matches("spaced", net):
                 slots += ([""] if slots[-1] else []) + [net, ""]
             else:
