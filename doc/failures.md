@@ -237,26 +237,28 @@ Each entry is a failure met while designing, with its cause and its fix.
   the input and the DAC buses. The clock lines keep a free track from their neighbours, and the other tracks
   share the channel at 1.2 um. Trunks run over the transistor rows, so they start beside the capacitor array.
   The bootstrap drivers are ordered so that the gate and top-plate nets cross few devices, and the clock gate
-  sits between the two drivers. At commit 972321e the gate carries 36 fF, the top plate 21 fF and cks 77 fF.
+  sits between the two drivers. At commit d9eddfe the gate carries 36 fF, the top plate 21 fF and cks 77 fF.
 - **Cross coupling between the two sides.** With the plate trunks interleaved (ap0, an0, ap1, an1, ...) and no
   shield between them, each an trunk lay beside the next ap trunk (7 to 13 fF between ap1 and an2) and the p
   side's VREFN bus beside the n side's VREFP bus (40 fF), while the mirrored pairs had none. The plate and bus
-  trunks are shielded as well now, so no net of one side couples to the other. The second harmonic did not move
-  with it (-63.0 against -64.7 dB at ss_cold, -67.3 against -68.2 dB at ss_hot), so its cause is not found.
-- **Tracking of the drawn integrator.** With the record from cycle 14, int1_track reads 68.5 dB at tt, 56.7 dB at
-  ss_cold, 61.1 dB at ss_hot and 66.9 dB at ff_cold at commit 972321e, against 72.1 dB at ss_hot and
-  72.5 dB at ff_cold for the schematics on the same bench. v1 starts to move about 1 ns later in p2 than on the schematic and still
-  creeps by 1 mV per ns when it is read. Stripping wiring capacitance from the extracted int1 at ss_hot (a trial
-  drawing, not committed, which read 59.1 dB) located the loss: all of it removed gave 72.8 dB, only the clock,
-  clock-gate, bootstrap-driver and DAC control nets 64.8 dB, only the summing nodes, outputs and Cg plates
-  61.2 dB, only the DAC buses 59.2 dB and only the Cs1 plates 58.9 dB. It is therefore settling in p2, slowed by
-  the clock lines and the summing and output loads, and not the sampling itself. Two circuit changes were tried
-  on the drawn int1 and not kept: bsw4's gate discharge to ground instead of the bottom plate (the gate then
-  falls 3.1 ns after the clock at every input, against up to 5.1 ns, but ss_cold read 54.3 against 54.6 dB),
-  and a bottom-plate device and clock gate three to four times wider (54.9 dB). An earlier trial drawing with
-  every quiet track at the 1.2 um pitch read 71.6 dB at tt but 54.6 dB at ss_cold. The same bench with the
-  resonator switches above the summing switches stopped with "Timestep too small" at 236 ns at ss_cold. This is
-  open.
+  trunks are shielded as well now, so no net of one side couples to the other. On trial drawings the second
+  harmonic did not move with it (-63.0 against -64.7 dB at ss_cold, -67.3 against -68.2 dB at ss_hot), so its
+  cause is not found.
+- **Tracking of the drawn integrator.** With the record from cycle 14, int1_track reads 72.3 dB at tt,
+  60.0 dB at ss_hot and 70.5 dB at ff_cold at commit d9eddfe, and stops with "Timestep too small" at 381 ns at
+  ss_cold. The schematics read 72.1 dB at ss_hot and 72.5 dB at ff_cold on the same bench. At ss_hot v1 starts
+  to move about 1 ns later in p2 than on the schematic and still creeps by 1 mV per ns when it is read.
+  Stripping wiring capacitance from the extracted int1 at ss_hot (a trial drawing, not committed, which read
+  59.1 dB) located the loss: all of it removed gave 72.8 dB, only the clock, clock-gate, bootstrap-driver and
+  DAC control nets 64.8 dB, only the summing nodes, outputs and Cg plates 61.2 dB, only the DAC buses 59.2 dB
+  and only the Cs1 plates 58.9 dB. It is therefore settling in p2, slowed by the clock lines and the summing and
+  output loads, and not the sampling itself. Commit 972321e kept a free track between the summing nodes and
+  outputs and their shields, which took 25 to 30 fF off each, and read 56.7 dB at ss_cold and 61.1 dB at ss_hot
+  but only 68.5 dB at tt and 66.9 dB at ff_cold. Two circuit changes were tried on the drawn int1 and not kept:
+  bsw4's gate discharge to ground instead of the bottom plate (the gate then falls 3.1 ns after the clock at
+  every input, against up to 5.1 ns, but ss_cold read 54.3 dB against 54.6 dB for a similar trial drawing
+  without it), and a bottom-plate device and clock gate three to four times wider (54.9 dB). The slow corners
+  are open.
 - **OTA1's common mode at ss_cold.** Extracted, OTA1's outputs settle near 0.39 V at ss_cold against 0.49 V on
   the schematic. A trial OTA1 drawing with shields only beside its inputs and folding nodes cut the CMFB nets'
   wiring by half (sc1 from 108 to 43 fF) but read 69.6 dB at tt and 54.8 dB at ss_cold on int1_track, so OTA1
@@ -265,12 +267,12 @@ Each entry is a failure met while designing, with its cause and its fix.
   9.16 ns at ss_hot (6.27 and 8.40 ns on the schematic). Each summing node carries about 240 fF of wiring (gp
   184 fF in int1 and 54 fF at the OTA1 input), joined by sp (158 fF) in p2, and each output about 340 fF (200 fF
   in int1 and 146 fF in OTA1), mostly to the ground shields. That lowers the feedback factor and loads the
-  output. At commit 972321e, with both cells extracted through a copy of the main configuration that gives them
+  output. At commit d9eddfe, with both cells extracted through a copy of the main configuration that gives them
   their layouts, int1_settle gives no figure at tt or ss_hot. The decision before the second step falls just
-  inside the dead zone (-60.3 mV at qp - qn at tt, -61.9 mV at ss_hot, where the schematic gives -69.2 and
+  inside the dead zone (-62.1 mV at qp - qn at tt, -63.5 mV at ss_hot, where the schematic gives -69.2 and
   -70.2 mV), so the bench stops on y = 0 where it expects -1. Read from the same records, the first step
-  (cycle 31) settles in 7.37 ns at tt and 8.68 ns at ss_hot, against 5.52 and 7.43 ns on the schematic. The
-  extracted runs took 881 and 800 CPU-seconds against 431 and 348 for the schematic. This is open.
+  (cycle 31) settles in 7.58 ns at tt and 8.76 ns at ss_hot, against 5.52 and 7.43 ns on the schematic. The
+  extracted runs took 884 and 800 CPU-seconds against 431 and 348 for the schematic. This is open.
 - **Ideal wire loads in the schematic.** LVS refuses the ideal wire-load and bottom-plate capacitors (cw_ and cb_)
   as elements that cannot be drawn. They were removed once both cells were drawn, since the extracted netlist
   carries the wiring and the cmim bottom plates.
