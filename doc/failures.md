@@ -179,15 +179,49 @@ Each entry is a failure met while designing, with its cause and its fix.
 - **Time step too small with xtrtol.** Any XSPICE device makes ngspice cut trtol to 1, which doubles the time
   points of every whole-modulator run, and `set xtrtol=7` restores the default. With it, the test-mode runs at
   ss_cold stopped at 1.069 us (+1/2) and 1.506 us (-1/2), both 3.96 ns after the clock fell, with a time step of
-  6.25e-22 s and no node named, so the step was refused by its truncation error and not by Newton. A rerun that
-  saved the clock generator's nodes showed the last accepted steps growing to 0.40 ns while the RC-delayed edge
-  crept through the long-channel inverter, and the stop came where that inverter turned the rs NAND. Two short
-  inverters were put after it to square the edge. Both ss_cold runs then completed (sums +64 and -63, as at
-  trtol 1), but the +1/2 run at tt stopped at 1.985 us, and a 325-cycle normal-mode record at tt at 1.714 us,
-  each about 3.2 ns after the clock fell, at the rise of rs again. With xtrtol = 3 the same record stopped at
-  1.922 us, 2.9 ns after the fall. The stop therefore follows the summer's reset, not the slow edge, so the extra
-  inverters were taken out, and every run stays at trtol 1, which ngspice chooses for XSPICE devices and at which
-  every whole-modulator run so far has completed.
+  6.25e-22 s and no node named. A rerun that saved the clock generator's nodes showed the last accepted steps
+  growing to 0.40 ns while the RC-delayed edge crept through the long-channel inverter, and the stop came where
+  that inverter turned the rs NAND. Two short inverters were put after it to square the edge. Both ss_cold runs
+  then completed (sums +64 and -63, as at trtol 1), but the +1/2 run at tt stopped at 1.985 us, and a 325-cycle
+  normal-mode record at tt at 1.714 us, each about 3.2 ns after the clock fell, at the rise of rs again. With
+  xtrtol = 3 the same record stopped at 1.922 us, 2.9 ns after the fall. The extra inverters were taken out.
+
+  The stop is a Newton failure, not a refusal by truncation error. The reported step is the minimum step (1e-11 of
+  the 0.5 ns maximum, 5e-21 s) divided by 8, which is the cut ngspice makes when Newton fails. No node is named,
+  as happens when a device rather than a node voltage flags the non-convergence. Runs of tm +1/2 with every node
+  saved (commit 90a2761 with xtrtol 7) stopped at 0.777 us at ss_cold and at 2.963 us at tt. In both, and in every
+  other stop examined, the last accepted steps grow to 0.42 to 0.50 ns while the RC node ramps, and the last
+  accepted point has dl at 0.23 to 0.39 V and rising, with nothing else moving fast. The step that follows carries
+  the whole reset (dl, rn, rs and the summer's switches) and fails, and so does every shorter retry, down to the
+  minimum step. ngspice starts each retry from the failed iterate, and the PSP devices take their voltages from it
+  rather than from the last accepted point, which is the likely reason no retry recovers. No earlier rs edge came
+  near a stop, as the smallest accepted steps of every run lie at the clock's own edges.
+
+  The logic is not needed for the stop. A copy of tm +1/2 with the logic's outputs from voltage sources runs at
+  trtol 7 without any XSPICE device, and it stopped at 1.213 us at tt, 3.0 ns after the clock fell, in the same
+  way (it completed at ss_cold). The same copy at tt completed with the summer's reset tied off, and with 100 fF
+  on rs to slow its rise. With the logic in place, limiting the bridges' input steps (`convstep` and `convabsstep`
+  at 1e3) still stopped at 2.298 us at ss_cold. In the first 1.25 us of the copy at tt, the step that takes rs
+  through half the supply is 31 ps in the median and never over 0.21 ns at trtol 1, against 163 ps in the median
+  and up to 0.5 ns at trtol 7, so at trtol 1 the reset never falls in one long step.
+
+  The decks of tm and typ now set xtrtol 7 and hold the step to 0.2 ns, which keeps the reset out of a single step
+  with the circuit unchanged. With that setting (commit 5a37b34) every tm fraction run so far completed, with the
+  same sums as at trtol 1 on commit 90a2761 (table below). A fraction takes 4.3 to 5.7 s of CPU per clock cycle,
+  against about 7 s at trtol 1 (18 to 20 CPU-minutes a fraction). A 325-cycle copy of typ at tt (256 samples, tone
+  in bin 3) took 5.8 s per cycle against 8.6 s at trtol 1 on the same machine, and drew 1.716 mW both ways.
+
+  | corner | trtol 1 (90a2761) | xtrtol 7, 0.2 ns (5a37b34) | CPU per fraction |
+  |---|---|---|---|
+  | tt | 0, +63, -64 | 0, +63, -64 | 710, 720, 917 s |
+  | ss_cold | 0, +64, -63 | runs under way | |
+
+  The short typ copy does not show that the SNDR agrees within 0.5 dB. Its decisions agree for the first 97
+  recorded samples and then part, where the quantizer input sat 0.007 and 0.025 of full scale from the upper
+  threshold. While they agree, v1 of the two runs differs by up to 0.6 mV and v2 by up to 7 mV. Its band holds
+  only 5 bins, so the SNDR was read over 2 MHz instead (45.8 dB at trtol 1, 51.8 dB with xtrtol), but 200 runs of
+  the ideal loop on such records, each with -80 dBFS of input noise, spread with a standard deviation of 2.4 dB.
+  The comparison needs the 1024-sample record run both ways.
 
 - **typ too long for the check at trtol 1.** With typ in the main configuration and the test-mode fractions run one
   after another, the check of commit 490ab4b on 8 cores had passed 115 minutes with typ at 92 CPU-minutes and still
