@@ -206,22 +206,27 @@ Each entry is a failure met while designing, with its cause and its fix.
   and up to 0.5 ns at trtol 7, so at trtol 1 the reset never falls in one long step.
 
   The decks of tm and typ now set xtrtol 7 and hold the step to 0.2 ns, which keeps the reset out of a single step
-  with the circuit unchanged. With that setting (commit 5a37b34) every tm fraction run so far completed, with the
-  same sums as at trtol 1 on commit 90a2761 (table below). A fraction takes 4.3 to 5.7 s of CPU per clock cycle,
-  against about 7 s at trtol 1 (18 to 20 CPU-minutes a fraction). A 325-cycle copy of typ at tt (256 samples, tone
-  in bin 3) took 5.8 s per cycle against 8.6 s at trtol 1 on the same machine, and drew 1.716 mW both ways.
+  with the circuit unchanged. With that setting (commit 5a37b34) none of the tm fractions run stopped, and their
+  sums lie within one count of those at trtol 1 on commit 90a2761 (table below). The zero fractions at ss_hot and
+  ff_cold were not run, and ff_cold +1/2 had not ended when this was written. A fraction took 4.3 to 6.4 s of CPU
+  per clock cycle on a loaded machine, against about 7 s at trtol 1 (18 to 20 CPU-minutes a fraction). A 325-cycle
+  copy of typ at tt (256 samples, tone in bin 3) took 5.8 s per cycle against 8.6 s at trtol 1 on the same
+  machine, and drew 1.716 mW both ways.
 
   | corner | trtol 1 (90a2761) | xtrtol 7, 0.2 ns (5a37b34) | CPU per fraction |
   |---|---|---|---|
   | tt | 0, +63, -64 | 0, +63, -64 | 710, 720, 917 s |
-  | ss_cold | 0, +64, -63 | runs under way | |
+  | ss_cold | 0, +64, -63 | 0, +64, -64 | 914, 693, 952 s |
+  | ss_hot | 0, +64, -63 | not run, +64, -63 | not run, 936, 889 s |
+  | ff_cold | 0, +63, -63 | not run, not finished, -64 | not run, not finished, 1032 s |
 
   The short typ copy does not show that the SNDR agrees within 0.5 dB. Its decisions agree for the first 97
   recorded samples and then part, where the quantizer input sat 0.007 and 0.025 of full scale from the upper
   threshold. While they agree, v1 of the two runs differs by up to 0.6 mV and v2 by up to 7 mV. Its band holds
   only 5 bins, so the SNDR was read over 2 MHz instead (45.8 dB at trtol 1, 51.8 dB with xtrtol), but 200 runs of
   the ideal loop on such records, each with -80 dBFS of input noise, spread with a standard deviation of 2.4 dB.
-  The comparison needs the 1024-sample record run both ways.
+  The comparison needs the 1024-sample record run both ways. At 5.8 s a cycle a whole typ (1094 cycles) would take
+  about 105 CPU-minutes, so the setting alone does not bring typ under the check's 75 minutes.
 
 - **typ too long for the check at trtol 1.** With typ in the main configuration and the test-mode fractions run one
   after another, the check of commit 490ab4b on 8 cores had passed 115 minutes with typ at 92 CPU-minutes and still
