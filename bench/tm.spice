@@ -28,12 +28,9 @@ cpass pass 0 50f
 cfail fail 0 50f
 
 .save v(clk) v(dp) v(dn) v(tm_en) v(tm_sel1) v(tm_sel0) v(xdsm.rst) v(done) v(pass) v(fail)
-* the logic's bridges make ngspice cut trtol to 1, which doubles the time points, so xtrtol restores 7
-* at trtol 7 a step of 0.5 ns can land on the summer's reset edge and stop the run, so the step is held to 0.2 ns
-.tran 0.25n {tstop} 0 0.2n
+.tran 0.25n {tstop} 0 0.5n
 
 .control
-set xtrtol=7
 run
 linearize v(clk) v(dp) v(dn) v(tm_en) v(tm_sel1) v(tm_sel0) v(xdsm.rst) v(done) v(pass)
 let clk = v(clk)

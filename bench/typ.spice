@@ -32,16 +32,13 @@ cfail fail 0 50f
 .save v(clk) v(dp) v(dn) v(vinp) v(vinn) v(xdsm.v1p) v(xdsm.v1n) v(xdsm.v2p) v(xdsm.v2n) v(xdsm.rst)
 .save v.xsup.vsup#branch v.xref.vcm0#branch v.xref.vrp0#branch v.xref.vrn0#branch v.xref.vci0#branch
 .save v(xsup.src) v(xref.vcm_s) v(xref.vrp_s) v(xref.vrn_s) v(xref.vci_s)
-* the logic's bridges make ngspice cut trtol to 1, which doubles the time points, so xtrtol restores 7
-* at trtol 7 a step of 0.5 ns can land on the summer's reset edge and stop the run, so the step is held to 0.2 ns
-.tran 0.25n {tstop} 0 0.2n
+.tran 0.25n {tstop} 0 0.5n
 
 * the record's limits for the control block, whose meas lines take numbers only
 .csparam rec_from={trec}
 .csparam rec_to={tstop}
 
 .control
-set xtrtol=7
 run
 
 * supply and reference power over the record

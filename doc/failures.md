@@ -230,8 +230,8 @@ Each entry is a failure met while designing, with its cause and its fix.
   through half the supply is 31 ps in the median and never over 0.21 ns at trtol 1, against 163 ps in the median
   and up to 0.5 ns at trtol 7, so at trtol 1 the reset never falls in one long step.
 
-  The decks of tm and typ now set xtrtol 7 and hold the step to 0.2 ns, which keeps the reset out of a single step
-  with the circuit unchanged. With that setting (commit 5a37b34) none of the tm fractions run stopped, and their
+  A trial of tm and typ at xtrtol 7 with the step held to 0.2 ns keeps the reset out of a single step with the
+  circuit unchanged. With that setting (commit 5a37b34, on a side branch) none of the tm fractions run stopped, and their
   sums lie within one count of those at trtol 1 on commit 90a2761 (table below). The zero fractions at ss_hot and
   ff_cold were not run, and ff_cold +1/2 had not ended when this was written. A fraction took 4.3 to 6.4 s of CPU
   per clock cycle on a loaded machine, against about 7 s at trtol 1 (18 to 20 CPU-minutes a fraction). A 325-cycle
@@ -251,7 +251,10 @@ Each entry is a failure met while designing, with its cause and its fix.
   only 5 bins, so the SNDR was read over 2 MHz instead (45.8 dB at trtol 1, 51.8 dB with xtrtol), but 200 runs of
   the ideal loop on such records, each with -80 dBFS of input noise, spread with a standard deviation of 2.4 dB.
   The comparison needs the 1024-sample record run both ways. At 5.8 s a cycle a whole typ (1094 cycles) would take
-  about 105 CPU-minutes, so the setting alone does not bring typ under the check's 75 minutes.
+  about 105 CPU-minutes, so the setting alone does not bring typ under the check's 75 minutes. The setting is
+  therefore not adopted: its SNDR test on the whole record and three of the twelve fractions are not run, and it
+  would not put typ in the check. Every deck stays at trtol 1. The whole typ at trtol 1 on commit 90a2761
+  (`make typ`, tt) took about 170 CPU-minutes, 9.3 s a cycle.
 
 - **typ too long for the check at trtol 1.** With typ in the main configuration and the test-mode fractions run one
   after another, the check of commit 490ab4b on 8 cores had passed 115 minutes with typ at 92 CPU-minutes and still
