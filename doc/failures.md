@@ -254,7 +254,7 @@ Each entry is a failure met while designing, with its cause and its fix.
   about 105 CPU-minutes, so the setting alone does not bring typ under the check's 75 minutes. The setting is
   therefore not adopted: its SNDR test on the whole record and three of the twelve fractions are not run, and it
   would not put typ in the check. Every deck stays at trtol 1. The whole typ at trtol 1 on commit 90a2761
-  (`make typ`, tt) took about 170 CPU-minutes, 9.3 s a cycle.
+  (`make typ`, tt) took about 160 CPU-minutes, 8.8 s a cycle.
 
 - **typ too long for the check at trtol 1.** With typ in the main configuration and the test-mode fractions run one
   after another, the check of commit 490ab4b on 8 cores had passed 115 minutes with typ at 92 CPU-minutes and still
