@@ -49,6 +49,7 @@ Switch cells shared by the integrators and the summer are in `cir/sw.spice`.
 ## Results
 
 The figures below come from `.ci/run` in a clean clone of commit 490ab4b (`signoff run` on both configurations),
+except typ, power, in_track and int1_track, whose runs the notes give,
 at tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C). Every row of
 `signoff/runreso.toml` is simulated on the schematics, with the blocks as sg13_lv transistors and the kit's
 resistors and capacitors. The drawn OTA1 and int1 are simulated extracted only in `signoff/core.toml` (rows marked
@@ -57,8 +58,8 @@ extracted). The behavioural model is not built yet.
 | row | limit | tt | ss_cold | ss_hot | ff_cold | netlist | status |
 |---|---|---|---|---|---|---|---|
 | tm_mean, test-mode mean error (%FS) | 2.0 | 0.78 | 0.78 | 0.78 | 0.78 | schematic | met |
-| typ_sndr, SNDR of the typ record (dB) | 54 | no complete run | | | | schematic | open, by make typ (note 4) |
-| power, VDD and references (mW) | 2.0 | no complete run | | | | schematic | open, by make typ (note 4) |
+| typ_sndr, SNDR of the typ record (dB) | 54 | 63.3 | | | | schematic | met by make typ, outside the check (note 4) |
+| power, VDD and references (mW) | 2.0 | 1.716 | | | | schematic | met by make typ, outside the check (note 4) |
 | ota1_gain, least gain over 0.6 Vpp at 1.08 V (dB) | 55 | 59.6 | 57.6 | 57.6 | 59.7 | schematic | met |
 | ota1_gain on the drawn OTA1 (dB) | 55 | 59.5 | 57.6 | 57.6 | 59.6 | extracted | met |
 | int1_settle, 0.1% settling, worse of two cases (ns) | 8.0 | 5.52 | 7.16 | 7.44 | 4.43 | schematic | met (note 1) |
@@ -73,8 +74,8 @@ extracted). The behavioural model is not built yet.
 | ota1_offset, sigma of 30 samples (mV) | 1.0 | 0.818 | | | | schematic | met, tt only |
 | res_ring_f0, resonator zero (kHz) | 550 to 605 | 576.5 | 575.0 | 574.7 | 578.7 | schematic | met |
 | res_ring_decay, per cycle (%) | 0.2 | 0.029 | 0.056 | 0.047 | 0.025 | schematic | met |
-| in_track_sndr, sampled input over Nyquist (dB) | 70 | 67.4 | no figure | 71.0 | 66.1 | schematic | missed, open (note 2) |
-| int1_track_sndr, drawn int1 (dB) | 70 | 63.2 | 35.3 | 37.8 | 64.8 | extracted | missed, open (note 3) |
+| in_track_sndr, sampled input over Nyquist (dB) | 70 | 84.8 | 50.4 | 83.8 | 81.4 | schematic | missed at ss_cold, open (note 2) |
+| int1_track_sndr, drawn int1 (dB) | 70 | 73.3 | 53.7 | 60.0 | 70.5 | extracted | missed at ss_cold and ss_hot, open (note 3) |
 | bsw_bottom_min, lowest bootstrap bottom plate (V) | -0.2 | -0.094 | -0.164 | -0.116 | -0.074 | schematic | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | RTL | met |
 | flow_routed, flow_setup, flow_hold | 0 | 0, 6.19 ns, 0.098 ns | | | | routed | met |
@@ -86,13 +87,18 @@ extracted). The behavioural model is not built yet.
    step. Read that earlier way, the same design gives 9.05 ns at ss_cold (the OTA1 runs of commit f137d92). At
    t = 0.75 the large case already decides 2 to 9 mV past the lower threshold, in 0.97 ns from the rise of lat at
    ss_cold.
-2. in_track regressed with this round's OTA1: at tt it reads 73.1 dB with the earlier OTA1 put back. At ss_cold
-   ngspice stopped with "Timestep too small" at 3.05 us. Both are in signoff/pending.
-3. The int1_track figures are from `signoff run signoff/core.toml` at commit c432458, whose bench starts from a
-   clean operating point. The CI run of 490ab4b read 62.8, 31.6, 37.6 and 64.7 dB.
+2. in_track figures are from `signoff sim` at each corner on the deck of commit b0e5238, which writes the
+   simulator's own time points and holds the step to 0.1 ns. The CI run of 490ab4b had read 67.4, no figure, 71.0
+   and 66.1 dB, from a spur at fs/3 that the 0.25 ns grid of `linearize` made, and a stop at ss_cold. The miss at
+   ss_cold comes with this round's bsw4 (82.3 dB with the earlier bsw4 put back), whose earlier sizes miss
+   bsw_bottom_min at ff_cold. It is in signoff/pending.
+3. int1_track figures are from `signoff sim signoff/core.toml int1_track` at commit 851e983 (tt, ss_cold) and on the
+   same drawing at commit d9eddfe (ss_hot, ff_cold, read then through `linearize`). The record starts at cycle 14,
+   after OTA1's common mode has come up at ss_cold.
 
-4. typ ran in the check of 490ab4b but had not ended after 92 CPU-minutes when this was written, and it now runs
-   outside the check. A 16-cycle copy of typ at tt drew 1.49 mW (1.46 mW from VDD) before OTA1 was scaled by 1.2.
+4. `make typ` at tt on commit 90a2761, whose circuits this commit keeps: 63.3 dB against 63.1 dB for the ideal
+   loop on the same record (an implementation loss of -0.3 dB), v1 and v2 peaks of 0.298 and 0.291 V, and
+   1.716 mW (1.697 mW from VDD). It took about 160 CPU-minutes, so typ stays outside the check.
 
 The test-mode sums were 0, +63 and -64 at tt, 0, +64 and -63 at ss_cold and ss_hot, and 0, +63 and -63 at
 ff_cold, every test passing in the logic as well. The switch on-resistances printed by sw_ron at tt,
@@ -108,8 +114,9 @@ at tt (quant_offset at commit 889d98c), against +-62.6 mV nominal at t = 0.75.
 `layout/core.py` draws OTA1 with its common-mode feedback, and int1's switches and cmim capacitors, from the
 kit's PCells with gdstk. It reads every device's w, l and fingers from `cir/ota1.spice` and `cir/int1.spice` when
 it runs, so a resize redraws without an edit. Devices stand in rows, one sub-circuit to a row where it fits, and
-each row has a channel of horizontal tracks above it and a vertical trunk for every net that leaves the row. Every
-other track and trunk is a ground shield. OTA1's input pair is common-centroid (ABBA over two rows) with dummies
+each row has a channel of horizontal tracks above it and a vertical trunk for every net that leaves the row. In OTA1 every other track and trunk is a ground shield. In int1 shields stand only beside the summing nodes, the
+outputs, the Cs1 and Cg plates, the input and the DAC buses, the clock lines keep a free track from their
+neighbours, and the other tracks share the channel at 1.2 um. OTA1's input pair is common-centroid (ABBA over two rows) with dummies
 at both ends, and its folding sinks are crossed the same way. Cs1 and Ci1 interleave in a four-row cmim array,
 with Cg beside it. `make picture` redraws `doc/core.png` with `layout/picture.py`.
 
@@ -120,7 +127,7 @@ as schematics.
 | cell | area | size | wiring capacitance |
 |---|---|---|---|
 | ota1 | 89,279 um2 | 248.8 x 358.8 um | 2,792 fF |
-| int1 | 182,543 um2 | 334.0 x 546.6 um | 5,806 fF |
+| int1 | 125,257 um2 | 249.1 x 502.9 um | 3,564 fF |
 
 The drawn int1 does not meet its tracking row yet, and `signoff/runreso.toml` still simulates the schematics of
 both cells (see signoff/pending).
@@ -204,25 +211,25 @@ the tm runs measure 6.6 s of CPU per cycle at tt (about 390 transistors). Device
 10 us per PSP transistor per Newton iteration.
 
 ngspice cuts trtol from 7 to 1 for the XSPICE bridges and the co-simulated logic, which roughly doubles the time
-points. Restoring it with `set xtrtol=7` (or 3) stopped whole-modulator runs with "Timestep too small" at the rise
-of the summer's reset, so every run keeps trtol = 1 (see the design failures). typ then takes more than 92
-CPU-minutes at tt (over 5 s a cycle). With typ in the check, the run of commit 490ab4b had passed 115 minutes of the
-check's 120 with typ still running, so typ runs by `make typ` from `signoff/long/typ.toml`.
+points. Restoring it with `set xtrtol=7` stopped whole-modulator runs with "Timestep too small" where the summer's
+reset rises, a Newton failure on a step that carries the whole reset. Holding the step to 0.2 ns lets them
+complete at about two thirds of the CPU, but that setting has not passed its SNDR test on the whole typ record,
+so every run keeps trtol = 1 (see the design failures). typ then takes about 160 CPU-minutes at tt (8.8 s a cycle),
+so it runs by `make typ` from `signoff/long/typ.toml`.
 
 | bench | CPU at one corner |
 |---|---|
-| typ | over 92 min (1093 cycles), outside the check |
+| typ | about 160 min (1093 cycles), outside the check |
 | tm | about 55 min, in three parallel processes of about 18 to 20 min |
-| in_track | 9 min |
+| in_track | 10 to 17 min, with its step held to 0.1 ns |
 | res_ring | 6 min |
 | int1_settle | 5 to 6 min (two cases) |
 | quant_offset | 35 s a sample, 30 samples |
 | flow | 8 min, no corners |
-| core.toml | about 5 min for DRC, LVS and extraction, and about 4 min a corner for int1_track |
+| core.toml | about 5 min for DRC, LVS and extraction, and about 6 min a corner for int1_track |
 | sw_ron, ota1_gain, ota1_loop, ota2_loop, ota1_offset, logic | about 1 min each |
 
-The check without typ took 52 minutes on 8 cores (362 CPU-minutes) for commit 1bbdfde; this round adds sw_ron,
-ota1_offset, the second settling case and `signoff/core.toml`, whose run takes about 10 minutes beside it.
+The landing CI of commit 90a2761 (`.ci/run`, both configurations side by side) took 4181 s, 70 minutes, on 8 cores.
 
 ## References
 

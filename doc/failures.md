@@ -191,8 +191,13 @@ Each entry is a failure met while designing, with its cause and its fix.
   down by another 17 mV. The OTA1 of commit 9080c34 reads 49.3 dB there too, and 2/4 um CMFB switches with 40 fF
   capacitors read 50.9 dB, so neither this round's OTA1 nor the CMFB switch size causes it. Fixed top sources
   widened from 97.75 to 115 um, to lift the point where ctl balances, read 50.7 dB, so that is not the fix either.
-  What else changed since commit 1bbdfde, which read 77.8 dB at ss_cold with the OTA1 of 9080c34, is not found yet.
-  At ss, -40 C and 1.32 V the same deck reads 83.6 dB, so the loss comes with the 1.08 V supply. This is open.
+  At ss, -40 C and 1.32 V the same deck reads 83.6 dB, so the loss comes with the 1.08 V supply. The cause is the
+  resize of bsw4 for its bottom plate (top-plate PMOS 4 to 16 um, input-to-bottom-plate NMOS 2 to 4 um, and its
+  10.9 fF bottom-plate estimate removed). With bsw4 of commit 1bbdfde put back, the same deck reads 82.3 dB at
+  ss_cold (-0.23%), and with int1 and dac3 of that commit put back instead it reads 49.1 dB (signoff sim at
+  ss_cold on commit cd899d5 with those files replaced). Both enlarged devices have their gates on the boosted gate
+  net, which likely lowers the boost by sharing the capacitor's charge. That older bsw4 dips to -0.21 V at ff_cold against bsw_bottom_min, so a size that meets both rows is
+  still to be found. This is open.
 
 ## Simulation settings
 
