@@ -75,7 +75,7 @@ extracted). The behavioural model is not built yet.
 | res_ring_f0, resonator zero (kHz) | 550 to 605 | 576.5 | 575.0 | 574.7 | 578.7 | schematic | met |
 | res_ring_decay, per cycle (%) | 0.2 | 0.029 | 0.056 | 0.047 | 0.025 | schematic | met |
 | in_track_sndr, sampled input over Nyquist (dB) | 70 | 84.8 | 50.4 | 83.8 | 81.4 | schematic | missed at ss_cold, open (note 2) |
-| int1_track_sndr, drawn int1 (dB) | 70 | 73.3 | 53.7 | 60.0 | 70.5 | extracted | missed at ss_cold and ss_hot, open (note 3) |
+| int1_track_sndr, drawn int1 (dB) | 70 | 73.3 | 53.7 | 62.2 | 75.3 | extracted | missed at ss_cold and ss_hot, open (note 3) |
 | bsw_bottom_min, lowest bootstrap bottom plate (V) | -0.2 | -0.094 | -0.164 | -0.116 | -0.074 | schematic | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | RTL | met |
 | flow_routed, flow_setup, flow_hold | 0 | 0, 6.19 ns, 0.098 ns | | | | routed | met |
@@ -87,14 +87,11 @@ extracted). The behavioural model is not built yet.
    step. Read that earlier way, the same design gives 9.05 ns at ss_cold (the OTA1 runs of commit f137d92). At
    t = 0.75 the large case already decides 2 to 9 mV past the lower threshold, in 0.97 ns from the rise of lat at
    ss_cold.
-2. in_track figures are from `signoff sim` at each corner on the deck of commit b0e5238, which writes the
-   simulator's own time points and holds the step to 0.1 ns. The CI run of 490ab4b had read 67.4, no figure, 71.0
+2. in_track now writes the simulator's own time points and holds the step to 0.1 ns. The CI run of 490ab4b had read 67.4, no figure, 71.0
    and 66.1 dB, from a spur at fs/3 that the 0.25 ns grid of `linearize` made, and a stop at ss_cold. The miss at
-   ss_cold comes with this round's bsw4 (82.3 dB with the earlier bsw4 put back), whose earlier sizes miss
-   bsw_bottom_min at ff_cold. It is in signoff/pending.
-3. int1_track figures are from `signoff sim signoff/core.toml int1_track` at commit 851e983 (tt, ss_cold) and on the
-   same drawing at commit d9eddfe (ss_hot, ff_cold, read then through `linearize`). The record starts at cycle 14,
-   after OTA1's common mode has come up at ss_cold.
+   ss_cold comes with this round's wider input-to-bottom-plate device in bsw4 (82.3 dB with it back at 2 um). It is in signoff/pending.
+3. int1_track and in_track figures are from the check of commit bf79a2b (`.ci/run` on a clean clone, 70 minutes
+   on 8 cores, passed). The int1_track record starts at cycle 14, after OTA1's common mode has come up at ss_cold.
 
 4. `make typ` at tt on commit 90a2761, whose circuits this commit keeps: 63.3 dB against 63.1 dB for the ideal
    loop on the same record (an implementation loss of -0.3 dB), v1 and v2 peaks of 0.298 and 0.291 V, and

@@ -195,9 +195,13 @@ Each entry is a failure met while designing, with its cause and its fix.
   resize of bsw4 for its bottom plate (top-plate PMOS 4 to 16 um, input-to-bottom-plate NMOS 2 to 4 um, and its
   10.9 fF bottom-plate estimate removed). With bsw4 of commit 1bbdfde put back, the same deck reads 82.3 dB at
   ss_cold (-0.23%), and with int1 and dac3 of that commit put back instead it reads 49.1 dB (signoff sim at
-  ss_cold on commit cd899d5 with those files replaced). Both enlarged devices have their gates on the boosted gate
-  net, which likely lowers the boost by sharing the capacitor's charge. That older bsw4 dips to -0.21 V at ff_cold against bsw_bottom_min, so a size that meets both rows is
-  still to be found. This is open.
+  ss_cold on commit cd899d5 with those files replaced). Trials on the circuits of commit bf79a2b with one device changed at a time
+  (signoff sim, in_track at ss_cold and sw_ron at ss_cold and ff_cold) separate the two. With the input-to-bottom-plate
+  NMOS back at 2 um and the 16 um top-plate PMOS kept, in_track reads 82.3 dB and bsw4's bottom plate -0.195 V at
+  ss_cold and -0.087 V at ff_cold. The top-plate PMOS at 8 um gives -0.206 V at ss_cold and at 4 um -0.261 V, so it
+  stays at 16 um. Those 8 and 4 um trials gave no in_track figure, as their runs were starved of CPU beside the
+  check and reached the bench's 30 minutes. The older bsw4 dipped to -0.21 V at ff_cold against bsw_bottom_min. The input device at 2 um waits for
+  its reruns at the other corners, in int1_settle and in the drawn int1, so this is open.
 
 ## Simulation settings
 
