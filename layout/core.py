@@ -359,15 +359,16 @@ def draw_cell(name, rows, labels, ports, ground="vss", routing=None):
                    key=lambda net: (not re.fullmatch(SIGNAL, net), re.sub("[pn]", "", net), net))
     # ground takes the first trunk when only some nets are shielded, so the shields stop short of the others
     every = ([ground] + every + spare) if quiet else (every + spare + [ground])
-    lanes = []
-    for net in every:
-        if shielded(net) and net != ground and lanes and lanes[-1] is not None:
-            lanes.append(None)
-        lanes.append(net)
-        if shielded(net) and net != ground:
-            lanes.append(None)
     if quiet is None:
         lanes = [None] + [net for net in every for net in (net, None)][:-1]
+    else:
+        lanes = []
+        for net in every:
+            if shielded(net) and net != ground and lanes and lanes[-1] is not None:
+                lanes.append(None)
+            lanes.append(net)
+            if shielded(net) and net != ground:
+                lanes.append(None)
     trunk = {net: width + 2.0 + k * TRUNK for k, net in enumerate(lanes) if net is not None}
     guards = [width + 2.0 + k * TRUNK for k, net in enumerate(lanes) if net is None]
     reach = guards[-1] if guards else trunk[ground]
