@@ -47,7 +47,9 @@ BENCHES = {
     "int1_settle": (HOT_LOW, ["settle_ns"], "Settling is slowest at 105 C and 1.08 V."),
     "res_ring": (COLD_LOW, ["f0_khz", "decay_pct"],
                  "The ring decays fastest at ss_cold, where the OTAs lose the most gain at their outputs' levels."),
-    "in_track": (HOT_LOW, ["sndr_db", "gain_err_pct"], "The sampled input is worst at ss_hot of the signed-off corners."),
+    "in_track": (COLD_LOW, ["sndr_db", "gain_err_pct"],
+                 "The bootstrapped input switch has the least gate drive cold at 1.08 V, where its resize for the "
+                 "bottom plate once cost the sampled input 33 dB at ss_cold."),
     "quant_offset": (COLD_LOW, ["upper_th_mv", "lower_th_mv"],
                      "Regeneration is slowest cold at 1.08 V. One run without mismatch, so the thresholds are nominal."),
 }
