@@ -91,6 +91,17 @@ def fallback(folder):
     return any("Transient op finished" in log.read_text(errors="replace") for log in folder.rglob("run.log"))
 
 
+def logged(folder):
+    """Every figure the bench wrote, as signoff sim prints only the first of a long list."""
+    figures = {}
+    for log in sorted(folder.rglob("run.log")) + sorted(folder.rglob("post.log")):
+        for line in log.read_text(errors="replace").splitlines():
+            match = re.fullmatch(r"([a-z]\w*) = (\S+)", line.strip())
+            if match:
+                figures[match.group(1)] = match.group(2)
+    return figures
+
+
 def run(bench, corner, revision):
     folder = OUT / bench / corner
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(folder)]
@@ -98,7 +109,7 @@ def run(bench, corner, revision):
     output = done.stdout + done.stderr
     figures, rows, fault = parse(output, bench, corner)
     return {"bench": bench, "corner": corner, "revision": revision, "figures": figures, "rows": rows, "fault": fault,
-            "fallback": fallback(folder), "output": output}
+            "fallback": fallback(folder), "output": output, "logged": logged(folder)}
 
 
 def commit():
@@ -119,6 +130,8 @@ def cell(result, figure):
 def write_doc(results):
     for result in results.values():
         result["figures"], result["rows"], result["fault"] = parse(result["output"], result["bench"], result["corner"])
+        if not result["fault"]:
+            result["figures"] = {**result.get("logged", {}), **result["figures"]}
     revisions = sorted({result.get("revision", "unknown") for result in results.values()})
     lines = ["# Crossings", "",
              "Each block's shortest bench runs once at the crossings of the specification's ranges that the "
