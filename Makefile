@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic layout picture extract tables typ crossings test check clean
+.PHONY: all logic layout netlists picture extract tables typ crossings test check clean
 
 all: logic
 
@@ -17,6 +17,13 @@ layout: build/layout/ota1.gds build/layout/int1.gds
 
 build/layout/ota1.gds build/layout/int1.gds &: layout/core.py $(wildcard cir/*.spice)
 	$(PYTHON) layout/core.py
+
+# Magic's netlists with each device's fingers merged, which the main configuration simulates
+netlists: build/extracted/ota1.merged.spice build/extracted/int1.merged.spice
+
+build/extracted/ota1.merged.spice build/extracted/int1.merged.spice &: build/layout/ota1.gds build/layout/int1.gds layout/merge.py
+	$(SIGNOFF) extract signoff/core.toml ota1 int1
+	for cell in ota1 int1; do $(PYTHON) layout/merge.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice; done
 
 # doc/core.png, the committed picture of the drawn core
 picture: layout
@@ -39,7 +46,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # the configurations run side by side, each into its own log, printed once all have ended
-check: logic layout test
+check: logic layout netlists test
 	@mkdir -p build/check; status=0; pids=""; \
 	for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \

@@ -12,12 +12,14 @@ runreso first integrator settling after an opposite decision
 .param td2={tclk0+39.5*period+3n}
 .param tstop={tclk0+41.5*period}
 
-* Only the summer sees this input, with its tm_en held low. It is zero but in cycle 39, where
-* it pulls the quantizer input a few mV past the lower threshold, so the comparator decides
-* slowly before the largest step. int1 keeps its input switches off and takes its steps from
-* the taps. With t = 0.75 the large case itself decides 2 to 9 mV past that threshold, and
-* xnear moves the input only 0.9 mV nearer, because 2.6 mV nearer gave no decision at ss_cold.
-.param xnear=0.005
+* Only the summer sees this input, with its tm_en held low. In cycles 32 and 39 a servo sets it so
+* that the quantizer input sits a set margin past the lower threshold when the latch fires, so the
+* two decisions before the -FS steps do not move with the integrators' levels or the summer's
+* attenuation. The servo runs from 4 to 10 ns into p1, after the summer's reset, and holds its
+* level through the latch at about 10.8 ns. The large case decides well clear of the threshold,
+* the near case 3 mV past it, where the comparator is slow.
+.param margin_large=0.025 margin_near=0.003
+.param t32={tclk0+32*period+4n} t39={tclk0+39*period+4n}
 
 * bench
 xsup vdd supply
@@ -25,8 +27,14 @@ xref vcm vrefp vrefn vcmi refs
 xib ibias vdd ibias
 xck clk vdd clock
 xin vinp vinn sine amp=0
-vsp sump_s 0 pwl(0 {vcm_ref} {tc2} {vcm_ref} {tc2+edge} {vcm_ref+xnear/2} {td2} {vcm_ref+xnear/2} {td2+edge} {vcm_ref})
-vsn sumn_s 0 pwl(0 {vcm_ref} {tc2} {vcm_ref} {tc2+edge} {vcm_ref-xnear/2} {td2} {vcm_ref-xnear/2} {td2+edge} {vcm_ref})
+vwin win 0 pwl(0 0 {t32} 0 {t32+edge} 1 {t32+6n} 1 {t32+6n+edge} 0 {t39} 0 {t39+edge} 1 {t39+6n} 1 {t39+6n+edge} 0)
+vclr clr 0 pwl(0 1 {t32-1n} 1 {t32-1n+edge} 0 {t32+8n} 0 {t32+8n+edge} 1 {t39-1n} 1 {t39-1n+edge} 0 {t39+8n} 0 {t39+8n+edge} 1)
+vmar margin 0 pwl(0 {margin_large} {t39-1n} {margin_large} {t39-1n+edge} {margin_near})
+* an integrator of 1 pf with 18.5 ms, about 0.3 ns round the loop through the summer's 0.17 weight
+cx xs 0 1p
+bx 0 xs i = v(win) * 18.5m * (v(vrefn) - v(xq.tap) - v(margin) - v(qp) + v(qn)) - v(clr) * 10m * v(xs)
+bsp sump_s 0 v = {vcm_ref} + 0.25 * tanh(v(xs) / 0.5)
+bsn sumn_s 0 v = {vcm_ref} - 0.25 * tanh(v(xs) / 0.5)
 rsp sump_s sump 50
 rsn sumn_s sumn 50
 

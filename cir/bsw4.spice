@@ -14,6 +14,7 @@ xmbot bot clkb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * lift the gate onto the input
 xmpass gate ctl top top sg13_lv_pmos w=4u l=0.13u ng=2
+* 3 um: at 4 um the tracking lost its linearity at ss_cold, at 2 um the bottom plate dipped to -0.195 V
 xmin bot gate in vss sg13_lv_nmos w=3u l=0.13u ng=2
 xmctlup ctl clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmctln ctl clk bot vss sg13_lv_nmos w=0.5u l=0.13u ng=1

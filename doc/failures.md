@@ -161,7 +161,12 @@ Each entry is a failure met while designing, with its cause and its fix.
   int1_settle already sits 2 to 9 mV past the lower threshold (-66.8 mV at ss_cold, decided in 0.97 ns, and
   -69.2 mV at tt). A summer input that moved the near case 5.1 mV or 2.6 mV nearer gave no decision at ss_cold
   (-61.6 and -64.2 mV) and at ss, 105 C with best-case passives, so the bench stopped. It moves 0.9 mV nearer
-  now (-65.9 mV at ss_cold, decided in 1.04 ns).
+  now (-65.9 mV at ss_cold, decided in 1.04 ns). That placement held only for the schematic. With OTA1 and int1
+  extracted, both decisions moved about 7 mV, and the large case's fell inside the dead zone (-62.1 mV at tt).
+  A summer input computed from v1 and v2 through the summer's capacitor weights missed its target by 12 mV, as the
+  summer attenuates by about 0.83 at qp - qn. The bench now sets the summer input with a servo that runs from 4 to
+  10 ns into p1 and holds through the latch, so the large case decides 25 mV and the near case 3 mV past the
+  threshold tap (-87.3 and -65.4 mV at tt on the schematic and extracted, -65.6 mV at ss_cold).
 
 - **Sampled input lost to the record's time grid.** In the check of commit 490ab4b in_track read 67.4 dB at tt,
   71.0 dB at ss_hot and 66.1 dB at ff_cold (72.8, 73.1 and 73.7 dB at commit 1bbdfde). At tt the loss was one
@@ -199,9 +204,11 @@ Each entry is a failure met while designing, with its cause and its fix.
   (signoff sim, in_track at ss_cold and sw_ron at ss_cold and ff_cold) separate the two. With the input-to-bottom-plate
   NMOS back at 2 um and the 16 um top-plate PMOS kept, in_track reads 82.3 dB and bsw4's bottom plate -0.195 V at
   ss_cold and -0.087 V at ff_cold. The top-plate PMOS at 8 um gives -0.206 V at ss_cold and at 4 um -0.261 V, so it
-  stays at 16 um. Those 8 and 4 um trials gave no in_track figure, as their runs were starved of CPU beside the
-  check and reached the bench's 30 minutes. The older bsw4 dipped to -0.21 V at ff_cold against bsw_bottom_min. The input device at 2 um waits for
-  its reruns at the other corners, in int1_settle and in the drawn int1, so this is open.
+  stays at 16 um. At 3.5 um the input device gives 79.6 dB and -0.167 V at ss_cold, so the loss sets in between
+  3.5 and 4 um. How the wider device compresses the transfer was not found. The input device is 3 um now (commit
+  730e73a), which reads 85.4, 83.6, 84.1 and 81.7 dB at tt, ss_cold, ss_hot and ff_cold, and puts the bottom plate
+  at -0.094, -0.175, -0.116 and -0.074 V. At the four crossings it reads 83.5 to 92.0 dB, with the bottom plate
+  no lower than -0.167 V.
 
 ## Simulation settings
 
@@ -354,6 +361,11 @@ Each entry is a failure met while designing, with its cause and its fix.
   carries the wiring and the cmim bottom plates.
 - **Extracted cells in the main configuration.** With ota1 and int1 extracted in every bench, int1_settle missed at
   tt, and Magic's netlist lists every finger as a device (506 devices against 124), which doubled the CPU time of
-  int1_settle (9.6 against 4 to 5 CPU-minutes). At that rate typ alone would outlast the check's time. The main
-  configuration therefore still simulates the schematics of ota1 and int1, now without their wire-load estimates,
-  until the drawn integrator meets its rows and its netlist is simulated at the schematic's device count.
+  int1_settle (9.6 against 4 to 5 CPU-minutes). layout/merge.py now folds the fingers that share their gate, bulk
+  and channel nets, model, width and length into one instance with m set to their count, and averages their
+  junction areas and perimeters, so m times each is the fingers' total. m also scales the kit's mismatch by the
+  whole area. The wiring capacitors stay as Magic wrote them. OTA1 goes from 341 fingers to 44 transistors and int1
+  from 228 to 102. The merged netlists give the same figures as Magic's to the digits printed (ota1_gain
+  59.5452 dB at tt, and the first step of int1_settle 7.58 ns at tt) in the schematic's time (int1_settle at tt
+  in 6 min 23 s of wall time against 6 min 48 s for the schematic, run side by side). signoff takes them through
+  the extracted key, after its own LVS of each against the schematic.
