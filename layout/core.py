@@ -28,8 +28,12 @@ ROW_WIDTH = 180.0
 SIGNAL = r"a[pn]\d|s[pn]|g[pn]|v1[pn]|cg[pn]|vin[pn]|out[pn]|x[pn]|in[pn]"
 # Quiet nets run between ground shields and spaced nets keep a free track from their neighbours. A cell
 # with no entry shields every net.
+# Local nets take a trunk beside their own terminals instead of one in the column, and inner nets
+# take the column's trunks nearest the rows.
 ROUTING = {"int1": {"quiet": r"s[pn]|g[pn]|cg[pn]|v1[pn]|vin[pn]|a[pn]\d|xdac_b[pn][pn]",
-                    "spaced": r"p[12]d?b?|cksb?", "gap": 2.0}}
+                    "spaced": r"p[12]d?b?|cksb?", "gap": 2.0,
+                    "local": r"p[12]d?b?|cksb?|xdac_\w+|tm_en|tp\d|y[pn]|rstb?|vcmi|vref[pn]|v2[pn]|vin[pn]",
+                    "inner": r"g[pn]|v1[pn]|s[pn]"}}
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim"}
 
@@ -306,6 +310,7 @@ def draw_cell(name, rows, labels, ports, ground="vss", routing=None):
 
     y = 0.0
     channels = []
+    plates = []
     for row in rows:
         y -= min(device.bottom for device in row)
         x = 0.0
@@ -313,6 +318,8 @@ def draw_cell(name, rows, labels, ports, ground="vss", routing=None):
         for device in row:
             x -= device.left
             terminals += device.draw(sheet, x, y)
+            if device.kind == "cmim":
+                plates.append((x + device.left, y + device.bottom, x + device.right, y + device.top))
             x += device.right + (CAP_GAP if device.kind == "cmim" else gap)
         row_top = y + max(device.top for device in row)
 
@@ -356,7 +363,10 @@ def draw_cell(name, rows, labels, ports, ground="vss", routing=None):
     # The two sides of a differential pair sit on neighbouring trunks, so their tracks are as long,
     # and the signal path takes the trunks nearest the rows.
     every = sorted((net for net in rows_of if (rows_of[net] > 1 or net in ports) and net != ground),
-                   key=lambda net: (not re.fullmatch(SIGNAL, net), re.sub("[pn]", "", net), net))
+                   key=lambda net: (not matches("inner", net), not re.fullmatch(SIGNAL, net),
+                                    re.sub("[pn]", "", net), net))
+    local = [net for net in every if matches("local", net)]
+    every = [net for net in every if net not in local]
     # ground takes the first trunk when only some nets are shielded, so the shields stop short of the others
     every = ([ground] + every + spare) if quiet else (every + spare + [ground])
     if quiet is None:
@@ -372,6 +382,7 @@ def draw_cell(name, rows, labels, ports, ground="vss", routing=None):
     trunk = {net: width + 2.0 + k * TRUNK for k, net in enumerate(lanes) if net is not None}
     guards = [width + 2.0 + k * TRUNK for k, net in enumerate(lanes) if net is None]
     reach = guards[-1] if guards else trunk[ground]
+    place_local(local, channels, plates, trunk, guards)
 
     for _, track, terminals, shields, _ in channels:
         for net, ty in track.items():
@@ -397,6 +408,7 @@ def draw_cell(name, rows, labels, ports, ground="vss", routing=None):
         for gx in guards:
             sheet.via(4, gx, shields[0][0])
 
+    every += local
     low = min(shields[0][0] for _, _, _, shields, _ in channels)
     high = max(max([*track.values()] + [s[0] for s in shields]) for _, track, _, shields, _ in channels)
     for gx in guards:
@@ -410,6 +422,35 @@ def draw_cell(name, rows, labels, ports, ground="vss", routing=None):
             sheet.box(PIN[5], trunk[net] - 0.2, min(ys) - 0.2, trunk[net] + 0.2, max(ys) + 0.2)
             label(net, 5, trunk[net], (min(ys) + max(ys)) / 2)
     return cell
+
+
+def place_local(nets, channels, plates, trunk, guards):
+    """Trunks for local nets where their tracks are shortest, clear of the Metal5 of the column and the plates."""
+    column = list(trunk.values()) + guards
+    placed = []
+    for net in sorted(nets, key=lambda n: -sum(n in c[1] for c in channels)):
+        rows = [(track[net], [t[1] for t in terminals if t[0] == net])
+                for _, track, terminals, *_ in channels if net in track]
+        low, high = min(ty for ty, _ in rows), max(ty for ty, _ in rows)
+        xs = [x for _, row in rows for x in row]
+
+        def clear(tx):
+            if any(abs(tx - cx) < TRUNK for cx in column):
+                return False
+            if any(y0 < high + 1.0 and y1 > low - 1.0 and x0 - 1.0 < tx < x1 + 1.0 for x0, y0, x1, y1 in plates):
+                return False
+            return not any(y0 < high + 1.0 and y1 > low - 1.0 and abs(tx - x0) < TRUNK
+                           for x0, y0, y1 in placed)
+
+        def length(tx):
+            return sum(max(row + [tx]) - min(row + [tx]) for _, row in rows)
+
+        candidates = [snap(min(xs) - 10.0 + 0.25 * k) for k in range(int((max(xs) - min(xs) + 20.0) / 0.25) + 1)]
+        tx = min((c for c in candidates if clear(c)), key=length, default=None)
+        if tx is None:
+            sys.exit(f"no room for the trunk of {net}")
+        trunk[net] = tx
+        placed.append((tx, low, high))
 
 
 def pack(devices, width=ROW_WIDTH, gap=DEVICE_GAP):
