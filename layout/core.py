@@ -308,12 +308,31 @@ def draw_cell(name, rows, labels, ports, ground="vss", routing=None):
         for net in {net for device in row for net in device.spec["pins"]}:
             rows_of[net] = rows_of.get(net, 0) + 1
 
+    def places(row):
+        x, found = 0.0, []
+        for device in row:
+            x -= device.left
+            found.append(x)
+            x += device.right + (CAP_GAP if device.kind == "cmim" else gap)
+        return found, x - (CAP_GAP if row[-1].kind == "cmim" else gap)
+
+    # Trunks are Metal5 and may pass over transistor rows, whose wiring stops at Metal4, so with
+    # quiet nets they start right of the widest capacitor plate instead of the widest row.
+    edge = max((x + d.right for row in rows for d, x in zip(row, places(row)[0]) if d.kind == "cmim"), default=0.0)
+
+    # a transistor row on the summing nodes or outputs ends at the column, so their tracks stay short
+    def shift(row):
+        inner = any(matches("inner", net) for device in row for net in device.spec["pins"])
+        if not quiet or not inner or any(device.kind == "cmim" for device in row):
+            return 0.0
+        return max(0.0, edge - places(row)[1])
+
     y = 0.0
     channels = []
     plates = []
     for row in rows:
         y -= min(device.bottom for device in row)
-        x = 0.0
+        x = shift(row)
         terminals = []
         for device in row:
             x -= device.left
@@ -356,9 +375,7 @@ def draw_cell(name, rows, labels, ports, ground="vss", routing=None):
         y = base + (len(slots) - 1) * TRACK + 1.0
 
     # nets that leave their row or are ports get trunks
-    # Trunks are Metal5 and may pass over transistor rows, whose wiring stops at Metal4, so with
-    # quiet nets they start right of the widest row of capacitors instead of the widest row.
-    width = max(x for x, *_, plates in channels if plates or not quiet)
+    width = edge if quiet else max(x for x, *_ in channels)
     spare = [net for net in ports if net not in rows_of]
     # The two sides of a differential pair sit on neighbouring trunks, so their tracks are as long,
     # and the signal path takes the trunks nearest the rows.
