@@ -29,11 +29,11 @@ SIGNAL = r"a[pn]\d|s[pn]|g[pn]|v1[pn]|cg[pn]|vin[pn]|out[pn]|x[pn]|in[pn]"
 # Quiet nets run between ground shields and spaced nets keep a free track from their neighbours. A cell
 # with no entry shields every net.
 # Local nets take a trunk beside their own terminals instead of one in the column, and inner nets
-# take the column's trunks nearest the rows.
+# take the column's trunks nearest the rows. Wide nets keep a free track between them and their shields.
 ROUTING = {"int1": {"quiet": r"s[pn]|g[pn]|cg[pn]|v1[pn]|vin[pn]|a[pn]\d|xdac_b[pn][pn]",
                     "spaced": r"p[12]d?b?|cksb?", "gap": 2.0,
                     "local": r"p[12]d?b?|cksb?|xdac_\w+|tm_en|tp\d|y[pn]|rstb?|vcmi|vref[pn]|v2[pn]|vin[pn]",
-                    "inner": r"g[pn]|v1[pn]|s[pn]"}}
+                    "inner": r"g[pn]|v1[pn]|s[pn]", "wide": r"g[pn]|v1[pn]|s[pn]"}}
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim"}
 
@@ -349,7 +349,9 @@ def draw_cell(name, rows, labels, ports, ground="vss", routing=None):
         # slots up the channel: a net, a shield (None) or a free track ("")
         slots = [None]
         for net in nets:
-            if shielded(net):
+            if shielded(net) and matches("wide", net):
+                slots += ([None] if slots[-1] is not None else []) + ["", net, "", None]
+            elif shielded(net):
                 slots += ([None] if slots[-1] is not None else []) + [net, None]
             elif matches("spaced", net):
                 slots += ([""] if slots[-1] else []) + [net, ""]
@@ -519,6 +521,9 @@ def int1_plan(devices):
     units = [take(rest, rf"xdac_x(mux|inv|sp|sn){k}.*") for k in range(4)]
     groups = [take(rest, r"xdac_.*")] + units
 
+    # the resonator switches beside the dac, whose p1d, p1db and p2d lines they share
+    groups.append(take(rest, r"xg[pns]_.*"))
+
     # the clock gate between the two bootstrap drivers, and each driver ordered so that the boosted
     # gate and the capacitor's top plate run over as few devices as possible
     order = ["xmctlup", "xmctln", "xmctlp", "xmbot", "xcb", "xmtop", "xmpass", "xmprot", "xmoff", "xmin",
@@ -528,8 +533,6 @@ def int1_plan(devices):
         groups.append([driver[f"{side}_{stem}"] for stem in order])
         if side == "xbp":
             groups.append(take(rest, r"xck.*"))
-    # the resonator switches next to the drivers, so the clock lines they share stay short
-    groups.append(take(rest, r"xg[pns]_.*"))
 
     # cs1 and ci1 units interleaved in rows abba, cg beside them
     named = {d["name"]: d for d in devices}
