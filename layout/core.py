@@ -30,14 +30,10 @@ SIGNAL = r"a[pn]\d|s[pn]|g[pn]|v1[pn]|cg[pn]|vin[pn]|out[pn]|x[pn]|in[pn]"
 # with no entry shields every net.
 # Local nets take a trunk beside their own terminals instead of one in the column, and inner nets
 # take the column's trunks nearest the rows. Wide nets keep a free track between them and their shields.
-# The reset switches load gp and v1p more than gn and v1n, so flipped pairs put the n side further out.
 ROUTING = {"int1": {"quiet": r"s[pn]|g[pn]|cg[pn]|v1[pn]|vin[pn]|a[pn]\d|xdac_b[pn][pn]",
                     "spaced": r"p[12]d?b?|cksb?", "gap": 2.0,
                     "local": r"p[12]d?b?|cksb?|xdac_\w+|tm_en|tp\d|y[pn]|rstb?|vcmi|vref[pn]|v2[pn]|vin[pn]",
-                    "inner": r"g[pn]|v1[pn]|s[pn]", "wide": r"g[pn]|v1[pn]|s[pn]",
-                    "flip": r"g[pn]|v1[pn]"}}
-
-FLIP = str.maketrans("pn", "np")
+                    "inner": r"g[pn]|v1[pn]|s[pn]", "wide": r"g[pn]|v1[pn]|s[pn]"}}
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim"}
 
@@ -387,7 +383,7 @@ def draw_cell(name, rows, labels, ports, ground="vss", routing=None):
     # and the signal path takes the trunks nearest the rows.
     every = sorted((net for net in rows_of if (rows_of[net] > 1 or net in ports) and net != ground),
                    key=lambda net: (not matches("inner", net), not re.fullmatch(SIGNAL, net),
-                                    re.sub("[pn]", "", net), net.translate(FLIP) if matches("flip", net) else net))
+                                    re.sub("[pn]", "", net), net))
     local = [net for net in every if matches("local", net)]
     every = [net for net in every if net not in local]
     # ground takes the first trunk when only some nets are shielded, so the shields stop short of the others
