@@ -519,10 +519,10 @@ def int1_plan(devices):
     # trunks: a bootstrap gate that ran the height of the cell lost most of its boost to the wiring.
     rest = list(devices)
     units = [take(rest, rf"xdac_x(mux|inv|sp|sn){k}.*") for k in range(4)]
+    groups = [take(rest, r"xdac_.*")] + units
 
-    # the resonator switches between the dac's enable row and its units, whose p1d, p1db and p2d
-    # lines they share, so the units sit next to the bootstrap drivers
-    groups = [take(rest, r"xdac_.*"), take(rest, r"xg[pns]_.*")] + units
+    # the resonator switches beside the dac, whose p1d, p1db and p2d lines they share
+    groups.append(take(rest, r"xg[pns]_.*"))
 
     # the clock gate between the two bootstrap drivers, and each driver ordered so that the boosted
     # gate and the capacitor's top plate run over as few devices as possible
