@@ -26,10 +26,10 @@ TALL_FINGER = 18.0
 CAP_GAP = 4.5
 ROW_WIDTH = 180.0
 SIGNAL = r"a[pn]\d|s[pn]|g[pn]|v1[pn]|cg[pn]|vin[pn]|out[pn]|x[pn]|in[pn]"
-# Quiet nets run between ground shields and spaced nets keep a free track from their neighbours. A cell
-# with no entry shields every net.
-# Local nets take a trunk beside their own terminals instead of one in the column, and inner nets
-# take the column's trunks nearest the rows. Wide nets keep a free track between them and their shields.
+# Quiet nets run between ground shields and spaced nets keep a free track from their neighbours. Wide
+# nets keep a free track between them and their shields as well. Local nets take a trunk beside their
+# own terminals instead of one in the column, and inner nets the column's trunks nearest the rows. A
+# cell with no entry shields every net.
 ROUTING = {"int1": {"quiet": r"s[pn]|g[pn]|cg[pn]|v1[pn]|vin[pn]|a[pn]\d|xdac_b[pn][pn]",
                     "spaced": r"p[12]d?b?|cksb?", "gap": 2.0,
                     "local": r"p[12]d?b?|cksb?|xdac_\w+|tm_en|tp\d|y[pn]|rstb?|vcmi|vref[pn]|v2[pn]|vin[pn]",
@@ -318,7 +318,8 @@ def draw_cell(name, rows, labels, ports, ground="vss", routing=None):
 
     # Trunks are Metal5 and may pass over transistor rows, whose wiring stops at Metal4, so with
     # quiet nets they start right of the widest capacitor plate instead of the widest row.
-    edge = max((x + d.right for row in rows for d, x in zip(row, places(row)[0]) if d.kind == "cmim"), default=0.0)
+    edge = max((x + device.right for row in rows for device, x in zip(row, places(row)[0])
+                if device.kind == "cmim"), default=0.0)
 
     # a transistor row on the summing nodes or outputs ends at the column, so their tracks stay short
     def shift(row):
