@@ -357,3 +357,40 @@ Each entry is a failure met while designing, with its cause and its fix.
   int1_settle (9.6 against 4 to 5 CPU-minutes). At that rate typ alone would outlast the check's time. The main
   configuration therefore still simulates the schematics of ota1 and int1, now without their wire-load estimates,
   until the drawn integrator meets its rows and its netlist is simulated at the schematic's device count.
+- **Clock, control and DAC bus lines run to the trunk column.** At commit 730e73a every net that left its row
+  ran a track across the row to the trunk column at the right of int1. p1d and p1db carried 139 and 141 fF of
+  wiring, each DAC bus 134 to 156 fF, cks and cksb 77 fF, gp 159 fF, sp 132 fF and v1p 175 fF. int1_track read
+  62.7 dB at ss_hot (gain error -0.67%) and 57.1 dB at ss_cold (-0.47%), so the 3 um bsw4 device does not bring
+  ss_cold back on the drawing. The clock, clock-gate, control, reference and DAC bus nets now take a trunk beside
+  their own terminals, placed where their tracks are shortest and clear of the capacitor plates and the column
+  (commit 3965cf9). The column starts right of the widest capacitor plate instead of the widest row that holds
+  one, the summing nodes and outputs take its trunks nearest the array, and the row of summing-node and output
+  switches ends at the column (commit 42c52d5). That left p1d at 63 fF, p1db at 60 fF, the buses at 46 to
+  53 fF, gp at 120 fF, sp at 94 fF and v1p at 137 fF, and int1's wiring fell from 3,563 to about 2,680 fF.
+  int1_track read 68.8 dB at ss_hot (-0.30%) and 61.5 dB at ss_cold (-0.24%) at commit 42c52d5, and v1 reached
+  5% of its step 0.35 ns earlier in p2 at ss_hot.
+- **Free track beside the shields of the summing nodes and outputs.** A free track between gp, gn, sp, sn, v1p
+  and v1n and their shields, with the resonator switches moved from above the bootstrap drivers to just above the
+  DAC units, left gp at 110 fF, sp at 82 fF, v1p at 128 fF, p1d at 55 fF and p2d at 24 fF (int1 2,400 fF in all).
+  int1_track read 69.3 dB at ss_hot (-0.13%) and 61.5 dB at ss_cold (-0.09%) at commit 4365d14, and this is
+  the drawing kept. Narrowing those tracks from 0.3 to 0.2 um took only 1.5 fF off each, so it was not
+  simulated or kept.
+- **Resonator switches beside the DAC enable row.** Placing the resonator switches between the DAC's enable row
+  and its units, so that the units sit next to the bootstrap drivers, shortened the Cs1 plate trunks by about
+  4 fF each. With gn and v1n also moved to the outer trunk of their pairs (commit 7261ccd), int1_track read
+  68.5 dB at ss_hot and 62.0 dB at ss_cold, and the second harmonic at ss_hot changed sign. With gp and v1p back
+  outside (commit b7c2682) it read 68.8 dB at ss_hot and 62.0 dB at ss_cold. Neither was kept, since both read
+  below 69.3 dB at ss_hot, and the drawing of 4365d14 was restored (commit 4be0e29).
+- **Distortion left on the drawn integrator.** A scratch copy of int1_track that also writes the clock,
+  plate and bootstrap nodes was run on the drawing of 4365d14 (same SNDR at ss_hot and ss_cold). p2 rises
+  1.46 ns after the clock's fall at ss_hot and the DAC enable follows at 2.1 ns. v1 reaches 5% of its step
+  about 3.2 ns and 99% about 7.9 ns after the fall, and the record reads it at 9.4 ns. At ss_hot the residual
+  is mostly third harmonic (-66.7 dBc, against a second of -70.0 dBc), still falling by about 2.8 times for
+  every 2 ns later it is read, so p2 settling limits that corner. At ss_cold the second harmonic of the v1 step
+  (-63.6 dBc) already stands on the Cs1 plates at the fall of p1 (-62.0 dBc across the pair). Alone, the
+  plates carry -51.3 dBc (ap0) and -47.4 dBc (an0). The boosted gate stands 0.77 to 0.84 V above the plate
+  over the signal there, against 0.93 to 0.95 V on the schematic, so the switch resistance follows the input.
+  In p1 each ap plate is joined through its unit NMOS to the side's VREFN bus and each an plate through its
+  unit PMOS to the VREFP bus, so the two sides see different switch junctions. That would explain why an
+  distorts more, but it was not tested. The outputs' common mode sits at 0.43 V at ss_hot and 0.40 V at ss_cold,
+  against 0.55 V for vcm. Both slow corners are open.
