@@ -366,7 +366,7 @@ Each entry is a failure met while designing, with its cause and its fix.
   (commit 3965cf9). The column starts right of the widest capacitor plate instead of the widest row that holds
   one, the summing nodes and outputs take its trunks nearest the array, and the row of summing-node and output
   switches ends at the column (commit 42c52d5). That left p1d at 63 fF, p1db at 60 fF, the buses at 46 to
-  53 fF, gp at 120 fF, sp at 94 fF and v1p at 137 fF, and int1's wiring fell from 3,563 to about 2,680 fF.
+  53 fF, gp at 120 fF, sp at 94 fF and v1p at 137 fF, and int1's wiring fell from 3,563 to 2,408 fF.
   int1_track read 68.8 dB at ss_hot (-0.30%) and 61.5 dB at ss_cold (-0.24%) at commit 42c52d5, and v1 reached
   5% of its step 0.35 ns earlier in p2 at ss_hot.
 - **Free track beside the shields of the summing nodes and outputs.** A free track between gp, gn, sp, sn, v1p
