@@ -396,13 +396,13 @@ def draw_cell(name, rows, labels, ports, ground="vss", routing=None):
         for net in every:
             if shielded(net) and net != ground and lanes and lanes[-1] is not None:
                 lanes.append(None)
-            lanes += ["", net, ""] if matches("wide", net) else [net]
+            lanes.append(net)
             if shielded(net) and net != ground:
                 lanes.append(None)
-    trunk = {net: width + 2.0 + k * TRUNK for k, net in enumerate(lanes) if net}
+    trunk = {net: width + 2.0 + k * TRUNK for k, net in enumerate(lanes) if net is not None}
     guards = [width + 2.0 + k * TRUNK for k, net in enumerate(lanes) if net is None]
     reach = guards[-1] if guards else trunk[ground]
-    place_local(local, channels, plates, trunk, [width + 2.0 + k * TRUNK for k in range(len(lanes))])
+    place_local(local, channels, plates, trunk, guards)
 
     for _, track, terminals, shields, _ in channels:
         for net, ty in track.items():
@@ -444,8 +444,9 @@ def draw_cell(name, rows, labels, ports, ground="vss", routing=None):
     return cell
 
 
-def place_local(nets, channels, plates, trunk, column):
-    """Trunks for local nets where their tracks are shortest, clear of the column's lanes and the plates."""
+def place_local(nets, channels, plates, trunk, guards):
+    """Trunks for local nets where their tracks are shortest, clear of the Metal5 of the column and the plates."""
+    column = list(trunk.values()) + guards
     placed = []
     for net in sorted(nets, key=lambda n: -sum(n in c[1] for c in channels)):
         rows = [(track[net], [t[1] for t in terminals if t[0] == net])
