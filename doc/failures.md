@@ -373,7 +373,8 @@ Each entry is a failure met while designing, with its cause and its fix.
   and v1n and their shields, with the resonator switches moved from above the bootstrap drivers to just above the
   DAC units, left gp at 110 fF, sp at 82 fF, v1p at 128 fF, p1d at 55 fF and p2d at 24 fF (int1 2,400 fF in all).
   int1_track read 69.3 dB at ss_hot (-0.13%) and 61.5 dB at ss_cold (-0.09%) at commit 4365d14, and this is
-  the drawing kept. Narrowing those tracks from 0.3 to 0.2 um took only 1.5 fF off each, so it was not
+  the drawing kept. At tt and ff_cold it reads 78.2 dB (+0.23%) and 82.8 dB (+0.29%) at commit 4be0e29, whose
+  tree is that of 4365d14. Narrowing those tracks from 0.3 to 0.2 um took only 1.5 fF off each, so it was not
   simulated or kept.
 - **Resonator switches beside the DAC enable row.** Placing the resonator switches between the DAC's enable row
   and its units, so that the units sit next to the bootstrap drivers, shortened the Cs1 plate trunks by about
@@ -381,6 +382,10 @@ Each entry is a failure met while designing, with its cause and its fix.
   68.5 dB at ss_hot and 62.0 dB at ss_cold, and the second harmonic at ss_hot changed sign. With gp and v1p back
   outside (commit b7c2682) it read 68.8 dB at ss_hot and 62.0 dB at ss_cold. Neither was kept, since both read
   below 69.3 dB at ss_hot, and the drawing of 4365d14 was restored (commit 4be0e29).
+- **Free lanes beside the trunks of the summing nodes and outputs.** A free lane on each side of the gp, gn, sp,
+  sn, v1p and v1n trunks, within their guards, took 5 to 8 fF off each but pushed the Cs1 plate trunks 18 um
+  further out (6 fF more on each plate). int1_track read 69.4 dB at ss_hot and 61.2 dB at ss_cold (commit
+  f04d6ed), which is within what small redraws move it, so the change was taken out again.
 - **Distortion left on the drawn integrator.** A scratch copy of int1_track that also writes the clock,
   plate and bootstrap nodes was run on the drawing of 4365d14 (same SNDR at ss_hot and ss_cold). p2 rises
   1.46 ns after the clock's fall at ss_hot and the DAC enable follows at 2.1 ns. v1 reaches 5% of its step
