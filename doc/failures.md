@@ -386,16 +386,16 @@ Each entry is a failure met while designing, with its cause and its fix.
   sn, v1p and v1n trunks, within their guards, took 5 to 8 fF off each but pushed the Cs1 plate trunks 18 um
   further out (6 fF more on each plate). int1_track read 69.4 dB at ss_hot and 61.2 dB at ss_cold (commit
   f04d6ed), which is within what small redraws move it, so the change was taken out again.
-- **Distortion left on the drawn integrator.** A scratch copy of int1_track that also writes the clock,
-  plate and bootstrap nodes was run on the drawing of 4365d14 (same SNDR at ss_hot and ss_cold). p2 rises
-  1.46 ns after the clock's fall at ss_hot and the DAC enable follows at 2.1 ns. v1 reaches 5% of its step
-  about 3.2 ns and 99% about 7.9 ns after the fall, and the record reads it at 9.4 ns. At ss_hot the residual
-  is mostly third harmonic (-66.7 dBc, against a second of -70.0 dBc), still falling by about 2.8 times for
-  every 2 ns later it is read, so p2 settling limits that corner. At ss_cold the second harmonic of the v1 step
-  (-63.6 dBc) already stands on the Cs1 plates at the fall of p1 (-62.0 dBc across the pair). Alone, the
-  plates carry -51.3 dBc (ap0) and -47.4 dBc (an0). The boosted gate stands 0.77 to 0.84 V above the plate
-  over the signal there, against 0.93 to 0.95 V on the schematic, so the switch resistance follows the input.
-  In p1 each ap plate is joined through its unit NMOS to the side's VREFN bus and each an plate through its
-  unit PMOS to the VREFP bus, so the two sides see different switch junctions. That would explain why an
-  distorts more, but it was not tested. The outputs' common mode sits at 0.43 V at ss_hot and 0.40 V at ss_cold,
-  against 0.55 V for vcm. Both slow corners are open.
+- **Distortion left on the drawn integrator.** A scratch copy of int1_track that also writes the clock, plate and
+  bootstrap nodes was run on the drawing of 4365d14 (same SNDR at ss_hot and ss_cold). p2 rises 1.46 ns after the
+  clock's fall at ss_hot and the DAC enable follows at 2.1 ns. v1 reaches 5% of its step about 3.2 ns and 99% about
+  7.9 ns after the fall, and the record reads it at 9.4 ns. At ss_hot the residual is mostly third harmonic (-66.6
+  dBc, against a second of -70.0 dBc), still falling by about 2.8 times for every 2 ns later it is read, so p2
+  settling limits that corner. At ss_cold the second harmonic of the v1 step (-63.6 dBc) already stands on the Cs1
+  plates at the fall of p1 (-62.0 dBc across the pair). Alone, the plates carry -51.3 dBc (ap0) and -47.4 dBc (an0).
+  The boosted gate stands 0.77 to 0.84 V above the plate over the signal there, against 0.93 to 0.95 V on the
+  schematic in the record above, so the switch resistance follows the input. With the taps low, in p1 each ap plate
+  is joined through its unit NMOS to the side's VREFN bus and each an plate through its unit PMOS to the VREFP bus,
+  so the two sides see different switch junctions. That would explain why an distorts more, but it was not tested.
+  The outputs' common mode sits at 0.43 V at ss_hot and 0.40 V at ss_cold, against 0.55 V for vcm. Both slow corners
+  are open.
