@@ -348,7 +348,10 @@ Each entry is a failure met while designing, with its cause and its fix.
   inside the dead zone (-62.1 mV at qp - qn at tt, -63.5 mV at ss_hot, where the schematic gives -69.2 and
   -70.2 mV), so the bench stops on y = 0 where it expects -1. Read from the same records, the first step
   (cycle 31) settles in 7.58 ns at tt and 8.76 ns at ss_hot, against 5.52 and 7.43 ns on the schematic. The
-  extracted runs took 884 and 800 CPU-seconds against 431 and 348 for the schematic. This is open.
+  extracted runs took 884 and 800 CPU-seconds against 431 and 348 for the schematic. On the drawing of 4365d14
+  (the same copy of the configuration, commit 12309bf) the bench stops the same way. The decision before the
+  second step reads -60.1 mV at tt and -61.8 mV at ss_hot, and the first step settles in 7.23 ns at tt and
+  8.67 ns at ss_hot. This is open.
 - **Ideal wire loads in the schematic.** LVS refuses the ideal wire-load and bottom-plate capacitors (cw_ and cb_)
   as elements that cannot be drawn. They were removed once both cells were drawn, since the extracted netlist
   carries the wiring and the cmim bottom plates.
