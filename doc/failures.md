@@ -355,7 +355,10 @@ Each entry is a failure met while designing, with its cause and its fix.
   inside the dead zone (-62.1 mV at qp - qn at tt, -63.5 mV at ss_hot, where the schematic gives -69.2 and
   -70.2 mV), so the bench stops on y = 0 where it expects -1. Read from the same records, the first step
   (cycle 31) settles in 7.58 ns at tt and 8.76 ns at ss_hot, against 5.52 and 7.43 ns on the schematic. The
-  extracted runs took 884 and 800 CPU-seconds against 431 and 348 for the schematic. This is open.
+  extracted runs took 884 and 800 CPU-seconds against 431 and 348 for the schematic. On the drawing of 4365d14
+  (the same copy of the configuration, commit 12309bf) the bench stops the same way. The decision before the
+  second step reads -60.1 mV at tt and -61.8 mV at ss_hot, and the first step settles in 7.23 ns at tt and
+  8.67 ns at ss_hot. This is open.
 - **Ideal wire loads in the schematic.** LVS refuses the ideal wire-load and bottom-plate capacitors (cw_ and cb_)
   as elements that cannot be drawn. They were removed once both cells were drawn, since the extracted netlist
   carries the wiring and the cmim bottom plates.
@@ -385,7 +388,8 @@ Each entry is a failure met while designing, with its cause and its fix.
   and v1n and their shields, with the resonator switches moved from above the bootstrap drivers to just above the
   DAC units, left gp at 110 fF, sp at 82 fF, v1p at 128 fF, p1d at 55 fF and p2d at 24 fF (int1 2,400 fF in all).
   int1_track read 69.3 dB at ss_hot (-0.13%) and 61.5 dB at ss_cold (-0.09%) at commit 4365d14, and this is
-  the drawing kept. Narrowing those tracks from 0.3 to 0.2 um took only 1.5 fF off each, so it was not
+  the drawing kept. At tt and ff_cold it reads 78.2 dB (+0.23%) and 82.8 dB (+0.29%) at commit 4be0e29, whose
+  tree is that of 4365d14. Narrowing those tracks from 0.3 to 0.2 um took only 1.5 fF off each, so it was not
   simulated or kept.
 - **Resonator switches beside the DAC enable row.** Placing the resonator switches between the DAC's enable row
   and its units, so that the units sit next to the bootstrap drivers, shortened the Cs1 plate trunks by about
@@ -393,16 +397,20 @@ Each entry is a failure met while designing, with its cause and its fix.
   68.5 dB at ss_hot and 62.0 dB at ss_cold, and the second harmonic at ss_hot changed sign. With gp and v1p back
   outside (commit b7c2682) it read 68.8 dB at ss_hot and 62.0 dB at ss_cold. Neither was kept, since both read
   below 69.3 dB at ss_hot, and the drawing of 4365d14 was restored (commit 4be0e29).
-- **Distortion left on the drawn integrator.** A scratch copy of int1_track that also writes the clock,
-  plate and bootstrap nodes was run on the drawing of 4365d14 (same SNDR at ss_hot and ss_cold). p2 rises
-  1.46 ns after the clock's fall at ss_hot and the DAC enable follows at 2.1 ns. v1 reaches 5% of its step
-  about 3.2 ns and 99% about 7.9 ns after the fall, and the record reads it at 9.4 ns. At ss_hot the residual
-  is mostly third harmonic (-66.7 dBc, against a second of -70.0 dBc), still falling by about 2.8 times for
-  every 2 ns later it is read, so p2 settling limits that corner. At ss_cold the second harmonic of the v1 step
-  (-63.6 dBc) already stands on the Cs1 plates at the fall of p1 (-62.0 dBc across the pair). Alone, the
-  plates carry -51.3 dBc (ap0) and -47.4 dBc (an0). The boosted gate stands 0.77 to 0.84 V above the plate
-  over the signal there, against 0.93 to 0.95 V on the schematic, so the switch resistance follows the input.
-  In p1 each ap plate is joined through its unit NMOS to the side's VREFN bus and each an plate through its
-  unit PMOS to the VREFP bus, so the two sides see different switch junctions. That would explain why an
-  distorts more, but it was not tested. The outputs' common mode sits at 0.43 V at ss_hot and 0.40 V at ss_cold,
-  against 0.55 V for vcm. Both slow corners are open.
+- **Free lanes beside the trunks of the summing nodes and outputs.** A free lane on each side of the gp, gn, sp,
+  sn, v1p and v1n trunks, within their guards, took 5 to 8 fF off each but pushed the Cs1 plate trunks 18 um
+  further out (6 fF more on each plate). int1_track read 69.4 dB at ss_hot and 61.2 dB at ss_cold (commit
+  f04d6ed), which is within what small redraws move it, so the change was taken out again.
+- **Distortion left on the drawn integrator.** A scratch copy of int1_track that also writes the clock, plate and
+  bootstrap nodes was run on the drawing of 4365d14 (same SNDR at ss_hot and ss_cold). p2 rises 1.46 ns after the
+  clock's fall at ss_hot and the DAC enable follows at 2.1 ns. v1 reaches 5% of its step about 3.2 ns and 99% about
+  7.9 ns after the fall, and the record reads it at 9.4 ns. At ss_hot the residual is mostly third harmonic (-66.6
+  dBc, against a second of -70.0 dBc), still falling by about 2.8 times for every 2 ns later it is read, so p2
+  settling limits that corner. At ss_cold the second harmonic of the v1 step (-63.6 dBc) already stands on the Cs1
+  plates at the fall of p1 (-62.0 dBc across the pair). Alone, the plates carry -51.3 dBc (ap0) and -47.4 dBc (an0).
+  The boosted gate stands 0.77 to 0.84 V above the plate over the signal there, against 0.93 to 0.95 V on the
+  schematic in the record above, so the switch resistance follows the input. With the taps low, in p1 each ap plate
+  is joined through its unit NMOS to the side's VREFN bus and each an plate through its unit PMOS to the VREFP bus,
+  so the two sides see different switch junctions. That would explain why an distorts more, but it was not tested.
+  The outputs' common mode sits at 0.43 V at ss_hot and 0.40 V at ss_cold, against 0.55 V for vcm. Both slow corners
+  are open.
