@@ -36,7 +36,7 @@ tables:
 	$(PYTHON) tools/tables.py
 	$(PYTHON) tools/size.py
 
-typ: logic
+typ: logic netlists
 	$(SIGNOFF) sim signoff/long/typ.toml typ --corner tt
 
 crossings: logic

@@ -32,6 +32,7 @@ vclr clr 0 pwl(0 1 {t32-1n} 1 {t32-1n+edge} 0 {t32+8n} 0 {t32+8n+edge} 1 {t39-1n
 vmar margin 0 pwl(0 {margin_large} {t39-1n} {margin_large} {t39-1n+edge} {margin_near})
 * an integrator of 1 pf with 18.5 ms, about 0.3 ns round the loop through the summer's 0.17 weight
 cx xs 0 1p
+rx xs 0 1g
 bx 0 xs i = v(win) * 18.5m * (v(vrefn) - v(xq.tap) - v(margin) - v(qp) + v(qn)) - v(clr) * 10m * v(xs)
 bsp sump_s 0 v = {vcm_ref} + 0.25 * tanh(v(xs) / 0.5)
 bsn sumn_s 0 v = {vcm_ref} - 0.25 * tanh(v(xs) / 0.5)

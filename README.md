@@ -48,61 +48,64 @@ Switch cells shared by the integrators and the summer are in `cir/sw.spice`.
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone of commit 490ab4b (`signoff run` on both configurations),
-except typ, power, in_track and int1_track, whose runs the notes give,
-at tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C). Every row of
-`signoff/runreso.toml` is simulated on the schematics, with the blocks as sg13_lv transistors and the kit's
-resistors and capacitors. The drawn OTA1 and int1 are simulated extracted only in `signoff/core.toml` (rows marked
-extracted). The behavioural model is not built yet.
+The rows are judged at tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C). OTA1 and
+int1 are simulated as drawn, from their extracted netlists (capacitance only), in every bench of both
+configurations. The other blocks are schematics of sg13_lv transistors with the kit's resistors and capacitors.
+The behavioural model is not built yet. The figures come from `signoff run` and `signoff sim` on commit 7f87b54,
+whose circuits and layout the present commit keeps, except where a note names another run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | netlist | status |
 |---|---|---|---|---|---|---|---|
-| tm_mean, test-mode mean error (%FS) | 2.0 | 0.78 | 0.78 | 0.78 | 0.78 | schematic | met |
-| typ_sndr, SNDR of the typ record (dB) | 54 | 63.3 | | | | schematic | met by make typ, outside the check (note 4) |
-| power, VDD and references (mW) | 2.0 | 1.716 | | | | schematic | met by make typ, outside the check (note 4) |
-| ota1_gain, least gain over 0.6 Vpp at 1.08 V (dB) | 55 | 59.6 | 57.6 | 57.6 | 59.7 | schematic | met |
-| ota1_gain on the drawn OTA1 (dB) | 55 | 59.5 | 57.6 | 57.6 | 59.6 | extracted | met |
-| int1_settle, 0.1% settling, worse of two cases (ns) | 8.0 | 5.52 | 7.16 | 7.44 | 4.43 | schematic | met (note 1) |
-| ota1_pm, differential phase margin (deg) | 60 | 78.4 | 78.7 | 78.4 | 76.7 | schematic | met |
-| ota1_cmfb_pm (deg) | 45 | 126.8 | 130.8 | 123.8 | 125.5 | schematic | met |
-| ota1_boost_pm, worse booster loop (deg) | 60 | 67.8 | 72.4 | 68.2 | 70.1 | schematic | met |
+| tm_mean, test-mode mean error (%FS) | 2.0 | 0.78 | | | | extracted | zero fraction only (note 1) |
+| typ_sndr, SNDR of the typ record (dB) | 54 | 63.3 | | | | schematic | met by make typ, outside the check (note 2) |
+| power, VDD and references (mW) | 2.0 | 1.716 | | | | schematic | met by make typ, outside the check (note 2) |
+| ota1_gain, least gain over 0.6 Vpp at 1.08 V (dB) | 55 | 59.5 | 57.6 | 57.6 | 59.6 | extracted | met |
+| int1_settle, 0.1% settling, worse of two cases (ns) | 8.0 | 7.23 | 8.61 | 8.70 | 6.13 | extracted | missed at ss_cold and ss_hot, open (note 3) |
+| ota1_pm, differential phase margin (deg) | 60 | 71.7 | 72.6 | 72.3 | 69.1 | extracted | met |
+| ota1_cmfb_pm (deg) | 45 | 122.8 | 127.3 | 120.7 | 121.8 | extracted | met |
+| ota1_boost_pm, worse booster loop (deg) | 60 | 66.5 | 71.0 | 68.2 | 68.0 | extracted | met |
 | ota2_pm (deg) | 60 | 81.4 | 82.2 | 82.5 | 78.6 | schematic | met |
 | ota2_cmfb_pm (deg) | 45 | 102.0 | 104.5 | 103.6 | 102.4 | schematic | met |
 | ota2_boost_pm, worse booster loop (deg) | 60 | 65.8 | 72.4 | 66.4 | 66.5 | schematic | met |
 | quant_offset_upper, sigma of 30 samples (mV) | 12 | 4.94 | | | | schematic | met, tt only |
 | quant_offset_lower, sigma of 30 samples (mV) | 12 | 5.43 | | | | schematic | met, tt only |
-| ota1_offset, sigma of 30 samples (mV) | 1.0 | 0.818 | | | | schematic | met, tt only |
-| res_ring_f0, resonator zero (kHz) | 550 to 605 | 576.5 | 575.0 | 574.7 | 578.7 | schematic | met |
-| res_ring_decay, per cycle (%) | 0.2 | 0.029 | 0.056 | 0.047 | 0.025 | schematic | met |
-| in_track_sndr, sampled input over Nyquist (dB) | 70 | 84.8 | 50.4 | 83.8 | 81.4 | schematic | missed at ss_cold, open (note 2) |
-| int1_track_sndr, drawn int1 (dB) | 70 | 73.3 | 53.7 | 62.2 | 75.3 | extracted | missed at ss_cold and ss_hot, open (note 3) |
-| bsw_bottom_min, lowest bootstrap bottom plate (V) | -0.2 | -0.094 | -0.164 | -0.116 | -0.074 | schematic | met |
+| ota1_offset, sigma of 30 samples (mV) | 1.0 | 1.09 | | | | extracted | missed, open (note 4) |
+| res_ring_f0, resonator zero (kHz) | 550 to 605 | 665.8 | 654.9 | 656.4 | 676.9 | extracted | missed, open (note 5) |
+| res_ring_decay, per cycle (%) | 0.2 | 0.034 | 0.059 | 0.056 | 0.039 | extracted | met |
+| in_track_sndr, sampled input over Nyquist (dB) | 70 | 86.5 | 66.8 | 72.2 | 87.7 | extracted | missed at ss_cold, open (note 6) |
+| int1_track_sndr, drawn int1 (dB) | 70 | 78.2 | 61.5 | 69.3 | 82.8 | extracted | missed at ss_cold and ss_hot, open (note 6) |
+| bsw_bottom_min, lowest bootstrap bottom plate (V) | -0.2 | -0.094 | -0.175 | -0.116 | -0.074 | schematic | met (note 7) |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | RTL | met |
 | flow_routed, flow_setup, flow_hold | 0 | 0, 6.19 ns, 0.098 ns | | | | routed | met |
 | sndr_model, model_match | 58 dB, 1 %FS | | | | | model | model not built, open |
 
-1. settle_ns counts from the 50% rise of p2 to the last exit from a 0.1% band of the step, with the final value
-   read 0.2 ns before the 50% fall of p2. At the slow corners p2 starts to fall 0.07 to 0.13 ns before the
-   point read earlier (0.05 ns before the fall), and the summing-node switches then move v1 by up to 0.1% of the
-   step. Read that earlier way, the same design gives 9.05 ns at ss_cold (the OTA1 runs of commit f137d92). At
-   t = 0.75 the large case already decides 2 to 9 mV past the lower threshold, in 0.97 ns from the rise of lat at
-   ss_cold.
-2. in_track now writes the simulator's own time points and holds the step to 0.1 ns. The CI run of 490ab4b had read 67.4, no figure, 71.0
-   and 66.1 dB, from a spur at fs/3 that the 0.25 ns grid of `linearize` made, and a stop at ss_cold. The miss at
-   ss_cold comes with this round's wider input-to-bottom-plate device in bsw4 (82.3 dB with it back at 2 um). It is in signoff/pending.
-3. int1_track and in_track figures are from the check of commit bf79a2b (`.ci/run` on a clean clone, 70 minutes
-   on 8 cores, passed). The int1_track record starts at cycle 14, after OTA1's common mode has come up at ss_cold.
+1. The run of commit 7f87b54 was stopped after 67 minutes to leave time for the check. Its zero fraction had
+   ended at tt, ss_hot and ff_cold with sums of 1, 0 and 0 (logic passing), and the plus and minus fractions had
+   not. On the schematics (the check of commit bf79a2b) the sums were 0, +63 and -64 at tt, 0, +64 and -63 at
+   ss_cold and ss_hot, and 0, +63 and -63 at ff_cold, 0.78 %FS at every corner.
+2. `make typ` at tt on commit 90a2761, on the schematics and with bsw4's input device at 4 um: 63.3 dB against
+   63.1 dB for the ideal loop on the same record, v1 and v2 peaks of 0.298 and 0.291 V, and 1.716 mW (1.697 mW
+   from VDD). It took about 160 CPU-minutes, so typ stays outside the check. `make typ` now takes the drawn cells
+   too, and has not been run with them.
+3. settle_ns counts from the 50% rise of p2 to the last exit from a 0.1% band of the step, with the final value
+   read 0.2 ns before the 50% fall of p2. The bench servos the summer's input so that the decision before each
+   step sits 25 mV or 3 mV past the lower threshold, whatever the integrators' levels. On the schematics the
+   figures are 5.52, 7.16, 7.44 and 4.44 ns. The wiring on the summing nodes and outputs costs the rest.
+4. signoff sim at tt on the present commit. The schematic read 0.818 mV with the same seeds.
+5. The drawn g is about 33% high: the extraction puts 1.69 and 2.58 fF of wiring in parallel with the 5.7 fF Cg
+   on each side. The ff_cold figure is from signoff sim on the present commit.
+6. in_track by signoff sim on the present commit's circuits and layout. int1_track is `signoff run
+   signoff/core.toml` on commit 7f87b54, a 16-sample copy of in_track at 9 MHz on Magic's own netlists. On the
+   schematics in_track reads 85.4, 83.6, 84.1 and 81.7 dB (commit 730e73a).
+7. sw_ron by signoff sim on commit 730e73a, whose bsw and bsw4 the present commit keeps. The in_track crossings
+   and the sw_ron crossings of that commit are in `doc/crossings.md` (83.5 to 92.0 dB, bottom plate no lower than
+   -0.167 V).
 
-4. `make typ` at tt on commit 90a2761, whose circuits this commit keeps: 63.3 dB against 63.1 dB for the ideal
-   loop on the same record (an implementation loss of -0.3 dB), v1 and v2 peaks of 0.298 and 0.291 V, and
-   1.716 mW (1.697 mW from VDD). It took about 160 CPU-minutes, so typ stays outside the check.
-
-The test-mode sums were 0, +63 and -64 at tt, 0, +64 and -63 at ss_cold and ss_hot, and 0, +63 and -63 at
-ff_cold, every test passing in the logic as well. The switch on-resistances printed by sw_ron at tt,
-ss_cold, ss_hot and ff_cold are 0.57, 0.90, 0.89 and 0.42 kohm for the input switch (bsw4), 0.61, 0.98, 0.96 and
-0.45 kohm for the summer's input switch, and 0.53, 9.32, 1.34 and 0.25 kohm for OTA1's CMFB switches (0.04, 0.84,
-0.12 and 0.02 ns against their 40 fF). Without mismatch the quantizer thresholds measure +62.7 and -60.5 mV at qp - qn
-at tt (quant_offset at commit 889d98c), against +-62.6 mV nominal at t = 0.75.
+The switch on-resistances printed by sw_ron at tt, ss_cold, ss_hot and ff_cold (commit 730e73a) are 0.56, 0.88,
+0.88 and 0.42 kohm for the input switch (bsw4), 0.61, 0.98, 0.96 and 0.45 kohm for the summer's input switch, and
+0.53, 9.32, 1.34 and 0.25 kohm for OTA1's CMFB switches (0.04, 0.84, 0.12 and 0.02 ns against their 40 fF). Without mismatch the
+quantizer thresholds measure +62.7 and -60.5 mV at qp - qn at tt (quant_offset at commit 889d98c), against
++-62.6 mV nominal at t = 0.75.
 
 ## Layout
 
@@ -111,23 +114,26 @@ at tt (quant_offset at commit 889d98c), against +-62.6 mV nominal at t = 0.75.
 `layout/core.py` draws OTA1 with its common-mode feedback, and int1's switches and cmim capacitors, from the
 kit's PCells with gdstk. It reads every device's w, l and fingers from `cir/ota1.spice` and `cir/int1.spice` when
 it runs, so a resize redraws without an edit. Devices stand in rows, one sub-circuit to a row where it fits, and
-each row has a channel of horizontal tracks above it and a vertical trunk for every net that leaves the row. In OTA1 every other track and trunk is a ground shield. In int1 shields stand only beside the summing nodes, the
-outputs, the Cs1 and Cg plates, the input and the DAC buses, the clock lines keep a free track from their
-neighbours, and the other tracks share the channel at 1.2 um. OTA1's input pair is common-centroid (ABBA over two rows) with dummies
+each row has a channel of horizontal tracks above it. In OTA1 every net leaving a row takes a vertical trunk in a
+column beside the rows, and every other track and trunk is a ground shield. In int1 only the capacitor plates,
+summing nodes, outputs and supplies use the column, which starts next to the capacitor array, while the clock,
+control, reference and DAC bus nets run on short trunks beside their own devices. Shields stand only beside the
+summing nodes, the outputs, the Cs1 and Cg plates, the input and the DAC buses, with a free track between the
+summing nodes and outputs and their shields. OTA1's input pair is common-centroid (ABBA over two rows) with dummies
 at both ends, and its folding sinks are crossed the same way. Cs1 and Ci1 interleave in a four-row cmim array,
 with Cg beside it. `make picture` redraws `doc/core.png` with `layout/picture.py`.
 
 `signoff/core.toml` checks both cells with KLayout's DRC and netgen's LVS, extracts them with Magic (capacitance
 only) and simulates OTA1's gain row and a short tracking bench on the extracted netlists, with the other blocks
-as schematics.
+as schematics. `make netlists` takes Magic's netlists and merges each device's fingers into one instance
+(`layout/merge.py`), and the main configuration and `make typ` simulate OTA1 and int1 from those.
 
 | cell | area | size | wiring capacitance |
 |---|---|---|---|
 | ota1 | 89,279 um2 | 248.8 x 358.8 um | 2,792 fF |
-| int1 | 125,257 um2 | 249.1 x 502.9 um | 3,564 fF |
+| int1 | 99,630 um2 | 173.3 x 574.9 um | 2,400 fF |
 
-The drawn int1 does not meet its tracking row yet, and `signoff/runreso.toml` still simulates the schematics of
-both cells (see signoff/pending).
+The areas and wiring totals are from `signoff run signoff/core.toml` on commit 7f87b54.
 
 ## Test mode
 
@@ -162,8 +168,9 @@ OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with numpy, scipy, matplotlib,
 Python with KLayout's module in `PYTHON_EXE` (for the kit's PCells), and the
 sign-off command `signoff`. `signoff` is the project's sign-off: only a last line of `SIGNOFF PASS` is signed off.
 
-    make typ        # the whole modulator in normal mode at typical, about 1.5 hours of CPU
+    make typ        # the whole modulator in normal mode at typical, about 160 CPU-minutes
     make layout     # draws ota1 and int1 into build/layout
+    make netlists   # Magic's netlists of ota1 and int1 with each device's fingers merged, for the main configuration
     make extract    # signoff run signoff/core.toml: DRC, LVS, extraction and the rows on the drawn cells
     make crossings  # the shortest bench of each block at the crossings of the ranges, into doc/crossings.md
     make check      # unit tests, then signoff run on every configuration in signoff/, side by side
@@ -186,7 +193,7 @@ in `meas/`, with their tests in `tests/`.
 | ota1_gain | OTA1 in a DC servo at 1.08 V | gain_min_db over a 0.6 Vpp swing |
 | ota1_loop, ota2_loop | AC loop gain at the integrator's feedback factor and load, and each booster loop broken by a Tian probe at its output (`meas/probe.py` moves the cascode gates onto probe nets) | pm_dm_deg, pm_cm_deg, pm_boost_deg, ugf_dm_mhz |
 | ota1_offset | OTA1 in a DC servo, 30 fixed-seed samples | offset_mv |
-| int1_settle | clkgen, quant and ffsum around int1 and ota1, int2 and ota2 as loads, a 0.5 V step right after the opposite decision, once after a large decision and once after one a few mV past the lower threshold | settle_ns (the worse case), settle_large_ns, settle_near_ns, each decision's time and input, the p1 kick and its residual |
+| int1_settle | clkgen, quant and ffsum around int1 and ota1, int2 and ota2 as loads, a 0.5 V step right after the opposite decision, twice: the summer input is servoed so that the decision before the step is made 25 mV, then 3 mV, past the lower threshold | settle_ns (the worse case), settle_large_ns, settle_near_ns, each decision's time and input, the p1 kick and its residual |
 | quant_offset | ffsum, quant and clkgen, a slow ramp through both thresholds, 30 fixed-seed samples | upper_mv, lower_mv, upper_th_mv, lower_th_mv |
 | sw_ron | every switch type at its signal levels, and both bootstrapped switches through their turn-on | on-resistance in kohm, the input and CMFB time constants, bottom_min_v |
 | int1_track | `signoff/core.toml` only: a 16-sample copy of in_track at 9 MHz on the extracted int1 and ota1 | sndr_db, gain_err_pct |
@@ -196,7 +203,7 @@ in `meas/`, with their tests in `tests/`.
 | flow | the kit's OpenROAD flow on the logic, then timing at the slow and fast corners with a 5% derate | route_violations, setup_slack_ns, hold_slack_ns |
 
 Three faults are planted as patches in `tests/faults/`: OTA1's main cascodes wired to the vbnc line instead of
-their boosters (caught by ota1_gain), the logic's pass window compared with `<` instead of `<=` (caught by the
+their boosters (caught by ota1_gain, on OTA1 redrawn and extracted from the patched schematic), the logic's pass window compared with `<` instead of `<=` (caught by the
 logic bench), and one piece of the input pair's common-centroid row drawn as xm1 where xm2 belongs (caught by
 LVS in `signoff/core.toml`). The fault that moves a figure of the model waits for the model.
 
@@ -216,17 +223,20 @@ so it runs by `make typ` from `signoff/long/typ.toml`.
 
 | bench | CPU at one corner |
 |---|---|
-| typ | about 160 min (1093 cycles), outside the check |
-| tm | about 55 min, in three parallel processes of about 18 to 20 min |
-| in_track | 10 to 17 min, with its step held to 0.1 ns |
-| res_ring | 6 min |
-| int1_settle | 5 to 6 min (two cases) |
+| typ | about 160 min (1093 cycles, schematics), outside the check |
+| tm | over 25 min for each of its three parallel processes with the drawn cells (18 to 20 min on the schematics) |
+| in_track | 15 to 17 min with the drawn cells, its step held to 0.1 ns |
+| res_ring | about 10 min |
+| int1_settle | about 6 min (two cases) |
 | quant_offset | 35 s a sample, 30 samples |
 | flow | 8 min, no corners |
 | core.toml | about 5 min for DRC, LVS and extraction, and about 6 min a corner for int1_track |
 | sw_ron, ota1_gain, ota1_loop, ota2_loop, ota1_offset, logic | about 1 min each |
 
-The landing CI of commit 90a2761 (`.ci/run`, both configurations side by side) took 4181 s, 70 minutes, on 8 cores.
+Magic's netlists list every finger as a transistor, 341 in OTA1 and 228 in int1, which doubled the CPU of a
+bench. `layout/merge.py` folds the fingers of each device back into one instance with m set to their count, so
+the drawn cells cost about what their schematics do, plus their wiring capacitors. The last check on a clean clone,
+of commit bf79a2b on the schematics, took 70 minutes on 8 cores.
 
 ## References
 

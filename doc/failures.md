@@ -343,7 +343,10 @@ Each entry is a failure met while designing, with its cause and its fix.
   without it), and a bottom-plate device and clock gate three to four times wider (54.9 dB). The slow corners
   are open.
 - **OTA1's common mode at ss_cold.** Extracted, OTA1's outputs settle near 0.39 V at ss_cold against 0.49 V on
-  the schematic. A trial OTA1 drawing with shields only beside its inputs and folding nodes cut the CMFB nets'
+  the schematic. The sampling capacitors of the CMFB are refreshed between vcm and vbp, and their vbp-side nets
+  (sc1, sc2) carry about 80 fF of wiring to ground against the 40 fF capacitors. Each share in p1 then also pulls
+  ctl toward vbp, so the output common mode settles at about vcm + (ctl - vbp) (1 + Cp/Cs), and the 25 mV by
+  which ctl sits under vbp at ss_cold grows about 3.7 times. This reading has not been simulated. A trial OTA1 drawing with shields only beside its inputs and folding nodes cut the CMFB nets'
   wiring by half (sc1 from 108 to 43 fF) but read 69.6 dB at tt and 54.8 dB at ss_cold on int1_track, so OTA1
   keeps its drawing. This is open.
 - **Settling of the drawn integrator.** With OTA1 and int1 extracted, int1_settle reads 8.75 ns at tt and
@@ -358,7 +361,18 @@ Each entry is a failure met while designing, with its cause and its fix.
   extracted runs took 884 and 800 CPU-seconds against 431 and 348 for the schematic. On the drawing of 4365d14
   (the same copy of the configuration, commit 12309bf) the bench stops the same way. The decision before the
   second step reads -60.1 mV at tt and -61.8 mV at ss_hot, and the first step settles in 7.23 ns at tt and
-  8.67 ns at ss_hot. This is open.
+  8.67 ns at ss_hot. With the summer input servoed (see the entry on the near decision) the bench gives its
+  figure on that drawing: 7.23, 8.61, 8.70 and 6.13 ns at tt, ss_cold, ss_hot and ff_cold (signoff sim on commit
+  7f87b54), so the drawn integrator misses at both slow corners. This is open.
+- **Resonator coefficient on the drawing.** With int1 extracted, res_ring reads 665.8 kHz at tt, 654.9 kHz at
+  ss_cold, 656.4 kHz at ss_hot and 676.9 kHz at ff_cold (commit 7f87b54), against 576.5 kHz on the schematic, so the
+  drawn g is about 33% high. Cg is only 5.7 fF, and the extraction puts 1.69 fF between sp and cgp and 2.58 fF
+  between sn and cgn, which stand in parallel with it (sqrt(1.37) = 1.17 accounts for the rise). The Cg plates
+  must be drawn with that wiring counted, or kept apart from the Cs1 plate nets. This is open.
+- **OTA1's offset on the drawing.** With OTA1 extracted, 30 fixed-seed samples give a sigma of 1.09 mV at tt
+  against the 1.0 mV row, where the schematic gave 0.818 mV with the same seeds. The merged netlist scales the
+  kit's mismatch by each device's whole area, as the schematic does, but the samples draw in another order, and a
+  30-sample sigma has a spread of about 13%. The row has no margin either way. This is open.
 - **Ideal wire loads in the schematic.** LVS refuses the ideal wire-load and bottom-plate capacitors (cw_ and cb_)
   as elements that cannot be drawn. They were removed once both cells were drawn, since the extracted netlist
   carries the wiring and the cmim bottom plates.
