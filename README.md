@@ -50,13 +50,14 @@ Switch cells shared by the integrators and the summer are in `cir/sw.spice`.
 
 The rows are judged at tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C). OTA1 and
 int1 are simulated as drawn, from their extracted netlists (capacitance only), in every bench of both
-configurations. The other blocks are schematics of sg13_lv transistors with the kit's resistors and capacitors.
-The behavioural model is not built yet. The figures come from `signoff run` and `signoff sim` on commit 7f87b54,
-whose circuits and layout the present commit keeps, except where a note names another run.
+configurations. The other blocks are schematics of sg13_lv transistors with the kit's resistors and capacitors,
+so signoff's own table marks the rows of `signoff/runreso.toml` that hold them as schematic. The behavioural model
+is not built yet. The figures come from `.ci/run` in a clean clone of commit 948632f (both configurations side by
+side, 67 minutes on 8 cores), except typ and power (note 2).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | netlist | status |
 |---|---|---|---|---|---|---|---|
-| tm_mean, test-mode mean error (%FS) | 2.0 | 0.78 | | | | extracted | zero fraction only (note 1) |
+| tm_mean, test-mode mean error (%FS) | 2.0 | 0.78 | 0.78 | 0.78 | 0.78 | extracted | met (note 1) |
 | typ_sndr, SNDR of the typ record (dB) | 54 | 63.3 | | | | schematic | met by make typ, outside the check (note 2) |
 | power, VDD and references (mW) | 2.0 | 1.716 | | | | schematic | met by make typ, outside the check (note 2) |
 | ota1_gain, least gain over 0.6 Vpp at 1.08 V (dB) | 55 | 59.5 | 57.6 | 57.6 | 59.6 | extracted | met |
@@ -79,10 +80,8 @@ whose circuits and layout the present commit keeps, except where a note names an
 | flow_routed, flow_setup, flow_hold | 0 | 0, 6.19 ns, 0.098 ns | | | | routed | met |
 | sndr_model, model_match | 58 dB, 1 %FS | | | | | model | model not built, open |
 
-1. The run of commit 7f87b54 was stopped after 67 minutes to leave time for the check. Its zero fraction had
-   ended at tt, ss_hot and ff_cold with sums of 1, 0 and 0 (logic passing), and the plus and minus fractions had
-   not. On the schematics (the check of commit bf79a2b) the sums were 0, +63 and -64 at tt, 0, +64 and -63 at
-   ss_cold and ss_hot, and 0, +63 and -63 at ff_cold, 0.78 %FS at every corner.
+1. The check of commit 948632f: sums of +1, +64 and -63 at tt, 0, +63 and -63 at ss_cold and ss_hot, and 0, +64
+   and -63 at ff_cold, with the logic passing every test.
 2. `make typ` at tt on commit 90a2761, on the schematics and with bsw4's input device at 4 um: 63.3 dB against
    63.1 dB for the ideal loop on the same record, v1 and v2 peaks of 0.298 and 0.291 V, and 1.716 mW (1.697 mW
    from VDD). It took about 160 CPU-minutes, so typ stays outside the check. `make typ` now takes the drawn cells
@@ -91,15 +90,14 @@ whose circuits and layout the present commit keeps, except where a note names an
    read 0.2 ns before the 50% fall of p2. The bench servos the summer's input so that the decision before each
    step sits 25 mV or 3 mV past the lower threshold, whatever the integrators' levels. On the schematics the
    figures are 5.52, 7.16, 7.44 and 4.44 ns. The wiring on the summing nodes and outputs costs the rest.
-4. signoff sim at tt on the present commit. The schematic read 0.818 mV with the same seeds.
+4. The schematic read 0.818 mV with the same seeds (the check of commit bf79a2b).
 5. The drawn g is about 33% high: the extraction puts 1.69 and 2.58 fF of wiring in parallel with the 5.7 fF Cg
-   on each side. The ff_cold figure is from signoff sim on the present commit.
-6. in_track by signoff sim on the present commit's circuits and layout. int1_track is `signoff run
-   signoff/core.toml` on commit 7f87b54, a 16-sample copy of in_track at 9 MHz on Magic's own netlists. On the
-   schematics in_track reads 85.4, 83.6, 84.1 and 81.7 dB (commit 730e73a).
-7. sw_ron by signoff sim on commit 730e73a, whose bsw and bsw4 the present commit keeps. The in_track crossings
-   and the sw_ron crossings of that commit are in `doc/crossings.md` (83.5 to 92.0 dB, bottom plate no lower than
-   -0.167 V).
+   on each side.
+6. int1_track is a 16-sample copy of in_track at 9 MHz in `signoff/core.toml`, on Magic's own netlists. On the
+   schematics in_track reads 85.4, 83.6, 84.1 and 81.7 dB (signoff sim on commit 730e73a).
+7. sw_ron simulates bsw and bsw4 alone, from their schematics. The in_track and sw_ron crossings of commit
+   730e73a, whose switches the present commit keeps, are in `doc/crossings.md` (83.5 to 92.0 dB, bottom plate
+   no lower than -0.167 V).
 
 The switch on-resistances printed by sw_ron at tt, ss_cold, ss_hot and ff_cold (commit 730e73a) are 0.56, 0.88,
 0.88 and 0.42 kohm for the input switch (bsw4), 0.61, 0.98, 0.96 and 0.45 kohm for the summer's input switch, and
@@ -133,7 +131,7 @@ as schematics. `make netlists` takes Magic's netlists and merges each device's f
 | ota1 | 89,279 um2 | 248.8 x 358.8 um | 2,792 fF |
 | int1 | 99,630 um2 | 173.3 x 574.9 um | 2,400 fF |
 
-The areas and wiring totals are from `signoff run signoff/core.toml` on commit 7f87b54.
+The areas and wiring totals are from the check of commit 948632f.
 
 ## Test mode
 
@@ -235,8 +233,9 @@ so it runs by `make typ` from `signoff/long/typ.toml`.
 
 Magic's netlists list every finger as a transistor, 341 in OTA1 and 228 in int1, which doubled the CPU of a
 bench. `layout/merge.py` folds the fingers of each device back into one instance with m set to their count, so
-the drawn cells cost about what their schematics do, plus their wiring capacitors. The last check on a clean clone,
-of commit bf79a2b on the schematics, took 70 minutes on 8 cores.
+the drawn cells cost about what their schematics do, plus their wiring capacitors. The check of commit 948632f on a clean clone
+(`.ci/run`, both configurations side by side) took 67 minutes on 8 cores, against 70 minutes for commit bf79a2b on
+the schematics.
 
 ## References
 
