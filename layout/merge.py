@@ -8,30 +8,15 @@ wrote them.
 
     python3 layout/merge.py build/extracted/int1.spice build/extracted/int1.merged.spice
 """
-import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from layout.core import value  # noqa: E402
+from meas.probe import logical_lines  # noqa: E402
+
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 JUNCTION = ("ad", "as", "pd", "ps")
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
-    if not match:
-        raise ValueError(f"cannot read the value {text!r}")
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
 def merge(text):
@@ -59,7 +44,7 @@ def merge(text):
             groups[key] = []
             order.append((len(out), key))
             out.append(None)
-        groups[key].append({k: number(params.get(k, "0")) for k in JUNCTION})
+        groups[key].append({k: value(params.get(k, "0")) for k in JUNCTION})
 
     for index, key in order:
         model, drain, gate, source, bulk, width, length = key
