@@ -212,6 +212,14 @@ Each entry is a failure met while designing, with its cause and its fix.
 
 ## Simulation settings
 
+- **Settling bench stopped by its own time limit.** A 20-minute limit given to int1_settle, below signoff's
+  default of 30, stopped all four corners when the whole configuration ran with the drawn cells, as the bench
+  shares the cores with tm's twelve processes. The limit was removed, and tm's was raised from 75 to 120 minutes
+  and in_track's from 30 to 60, since with the drawn cells each tm fraction passed 25 CPU-minutes under that load.
+- **Servo node without a DC path.** The integrator of the summer-input servo in int1_settle was a capacitor fed
+  only by a behavioural current, and ngspice reported a singular matrix at that node before gmin stepping. A
+  1 Gohm resistor to ground gives it a DC path; at ss_cold the operating point still takes gmin stepping (not the
+  transient fallback) in the check of commit 948632f.
 - **typ never gave a figure.** The deck held `.meas` lines beside a control block that calls `run`, so ngspice in
   batch mode simulated it a second time after the control block. The second run found the Icarus design spent and
   the run was void, and the `let` lines could not read the `.meas` results. The power is now measured by `meas`
