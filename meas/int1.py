@@ -16,6 +16,21 @@ FINAL_LEAD = 0.2e-9
 NEAR_LIMIT_MV = 75.0
 
 
+def phase_window(edges, rises, falls, cycle, name):
+    """50% rise and fall of the one phase that rises inside a clock cycle.
+
+    p1 of a cycle starts just after its clock edge, and p2 starts in its second half and ends just
+    after the next clock edge.
+    """
+    start = rises[(rises > edges[cycle]) & (rises < edges[cycle + 1])]
+    if len(start) != 1:
+        raise record.RecordError(f"cycle {cycle} has no single {name}")
+    end = falls[falls > start[0]][:1]
+    if len(end) != 1 or end[0] > start[0] + 0.75 * (edges[cycle + 1] - edges[cycle]):
+        raise record.RecordError(f"{name} of cycle {cycle} does not end")
+    return start[0], end[0]
+
+
 def analyse(columns, vdd):
     time = record.column(columns, "time")
     level = vdd / 2
@@ -37,26 +52,20 @@ def analyse(columns, vdd):
 
     results = {}
     for cycle in cycles:
-        # p2 of a cycle starts in its second half and ends just after the next clock edge
-        start = p2_rise[(p2_rise > edges[cycle]) & (p2_rise < edges[cycle + 1])]
-        if len(start) != 1:
-            raise record.RecordError(f"cycle {cycle} has no single p2")
-        end = p2_fall[p2_fall > start[0]][:1]
-        if len(end) != 1 or end[0] > start[0] + 0.75 * (edges[cycle + 1] - edges[cycle]):
-            raise record.RecordError(f"p2 of cycle {cycle} does not end")
+        start, end = phase_window(edges, p2_rise, p2_fall, cycle, "p2")
         # the decision applied during this p2, its input and its time from the latch
-        middle = (start[0] + end[0]) / 2
+        middle = (start + end) / 2
         decision = int(np.interp(middle, time, yp) > level) - int(np.interp(middle, time, yn) > level)
-        latch = lat_rise[(lat_rise > edges[cycle]) & (lat_rise < start[0])]
+        latch = lat_rise[(lat_rise > edges[cycle]) & (lat_rise < start)]
         if len(latch) != 1:
             raise record.RecordError(f"cycle {cycle} has no single latch edge before its p2")
-        decided = y_rise[(y_rise > latch[0]) & (y_rise < end[0])][:1]
+        decided = y_rise[(y_rise > latch[0]) & (y_rise < end)][:1]
         decide_ns = (decided[0] - latch[0]) * 1e9 if len(decided) else np.nan
         input_mv = float(np.interp(latch[0], time, q)) * 1e3
-        time_ns, step = settle.settle_time(time, v1, start[0], end[0] - FINAL_LEAD)
+        time_ns, step = settle.settle_time(time, v1, start, end - FINAL_LEAD)
         # the summer's p1 kick, as the largest move of v1 in the first 2 ns of the next p1,
         # and what is left of it as that p1 ends
-        kick_start = p1_rise[p1_rise > end[0]]
+        kick_start = p1_rise[p1_rise > end]
         p1_end = kick_start[0] + 0.45 * (edges[cycle + 1] - edges[cycle]) if len(kick_start) else np.inf
         if p1_end > time[-1]:
             raise record.RecordError(f"record ends before the p1 after cycle {cycle}")

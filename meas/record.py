@@ -86,6 +86,19 @@ def supply():
     return vdd
 
 
+def temperature():
+    value = os.environ.get("SIGNOFF_TEMP")
+    if value is None:
+        raise RecordError("SIGNOFF_TEMP is not set")
+    try:
+        celsius = float(value)
+    except ValueError:
+        raise RecordError(f"SIGNOFF_TEMP {value} is not a number") from None
+    if not -60 <= celsius <= 150:
+        raise RecordError(f"SIGNOFF_TEMP {value} is not a temperature")
+    return celsius
+
+
 def emit(name, value):
     if value is None or not math.isfinite(value):
         raise RecordError(f"{name} has no finite value")

@@ -3,17 +3,22 @@ import numpy as np
 from meas import record
 
 
-def resonance(samples, sample_rate):
-    """Frequency and decay per cycle of a sampled two-pole ring, by least-squares linear prediction."""
+def prediction(samples, least=8):
+    """a1 and a2 of s[n+2] = a1 s[n+1] + a2 s[n] + c, fitted by least squares."""
     samples = np.asarray(samples, dtype=float)
-    if len(samples) < 16:
+    if len(samples) < least:
         raise record.RecordError("ring record too short")
     if not np.all(np.isfinite(samples)):
         raise record.RecordError("ring record has values that are not finite")
     # the constant column absorbs any offset of the ring's centre
     basis = np.column_stack([samples[1:-1], samples[:-2], np.ones(len(samples) - 2)])
-    target = samples[2:]
-    (a1, a2, _), *_ = np.linalg.lstsq(basis, target, rcond=None)
+    (a1, a2, _), *_ = np.linalg.lstsq(basis, samples[2:], rcond=None)
+    return a1, a2
+
+
+def resonance(samples, sample_rate):
+    """Frequency and decay per cycle of a sampled two-pole ring, by least-squares linear prediction."""
+    a1, a2 = prediction(samples, least=16)
     if a2 >= 0:
         raise record.RecordError("record is no damped oscillation")
     radius = np.sqrt(-a2)

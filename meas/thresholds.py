@@ -65,16 +65,22 @@ def trip_point(x, high):
     return 0.5 * (x[split - 1] + x[split])
 
 
-def thresholds(rows, vref, a0=A0):
-    """Upper and lower thresholds at qp - qn and their offsets from +-t a0 vref, in volts."""
+def trip_points(rows):
+    """Inputs where the upper and the lower decision change, from the rows of both ramps."""
     x = np.array([row[0] for row in rows])
     up = np.array([row[1] for row in rows])
     down = np.array([row[2] for row in rows])
     positive = x > 0
     if np.any(up[~positive]) or np.any(down[positive]):
         raise record.RecordError("a decision of the wrong sign on the ramp")
-    upper = a0 * trip_point(x[positive], up[positive])
-    lower = a0 * trip_point(x[~positive], ~down[~positive])
+    return trip_point(x[positive], up[positive]), trip_point(x[~positive], ~down[~positive])
+
+
+def thresholds(rows, vref, a0=A0):
+    """Upper and lower thresholds at qp - qn and their offsets from +-t a0 vref, in volts."""
+    upper_x, lower_x = trip_points(rows)
+    upper = a0 * upper_x
+    lower = a0 * lower_x
     nominal = T * a0 * vref
     return upper, lower, upper - nominal, lower + nominal
 
