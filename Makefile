@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic layout netlists picture extract tables typ crossings test check clean
+.PHONY: all logic layout netlists picture extract tables typ model sndr crossings test check clean
 
 all: logic
 
@@ -38,6 +38,15 @@ tables:
 
 typ: logic netlists
 	$(SIGNOFF) sim signoff/long/typ.toml typ --corner tt
+
+# the model's tests, then its bench at tt: block runs, parameters and the SNDR figures
+model: netlists
+	$(PYTHON) -m pytest -q tests/test_model.py
+	$(SIGNOFF) sim signoff/runreso.toml model --corner tt
+
+# the long record at every corner, from the parameters the model bench left in build/signoff
+sndr:
+	$(PYTHON) -m model.sweep
 
 crossings: logic
 	$(PYTHON) crossings/run.py
