@@ -16,6 +16,7 @@ LAST_DBFS = 6.0
 OVERLOAD_DROP_DB = 10.0
 SIGMAS = 3
 PHASES = 16
+ROUNDING_BACKOFF_DB = 4.0
 
 # dead-zone cases: each threshold moved by this many shifts away from zero
 CASES = {"narrow": -1, "nominal": 0, "wide": 1}
@@ -148,11 +149,11 @@ def figures(parameters, samples=32768, seed=1):
     nominal = params.nominal()
     threshold = nominal.threshold_upper_v / nominal.full_scale_v
     ideal_shift = dead_zone_shift_v(nominal) / nominal.full_scale_v
-    ideal_sweep = lambda g, t: sweep(lambda amplitude: ideal_point(samples, amplitude, g, t))
-    ideal_best = peak(ideal_sweep(nominal.g, threshold))
-    results["ideal_peak_db"] = ideal_best.sndr_db
-    results["ideal_narrow_db"] = peak(ideal_sweep(nominal.g, threshold - ideal_shift)).sndr_db
-    results["ideal_wide_db"] = peak(ideal_sweep(nominal.g, threshold + ideal_shift)).sndr_db
+    ideal_sweeps = {case: sweep(lambda amplitude, sign=sign: ideal_point(
+        samples, amplitude, nominal.g, threshold + sign * ideal_shift)) for case, sign in CASES.items()}
+    results["ideal_peak_db"] = peak(ideal_sweeps["nominal"]).sndr_db
+    results["ideal_narrow_db"] = peak(ideal_sweeps["narrow"]).sndr_db
+    results["ideal_wide_db"] = peak(ideal_sweeps["wide"]).sndr_db
 
     # resonator
     g_closed_form = ideal_loop.optimal_g(loop.BAND, loop.SAMPLE_RATE, p.b2)
@@ -161,15 +162,18 @@ def figures(parameters, samples=32768, seed=1):
     results["g_measured"] = p.g
     results["f0_khz"] = ideal_loop.zero_frequency(p.g, p.b2, loop.SAMPLE_RATE) / 1e3
 
-    # rounding loss, each side averaged over tone phases at its peak amplitude
+    # rounding loss, each side averaged over tone phases 4 dB under its overload, where clipping and
+    # overload do not yet swamp the noise shaping
+    ideal_dbfs = overload_dbfs(ideal_sweeps["nominal"]) - ROUNDING_BACKOFF_DB
     ideal_g = ideal_loop.optimal_g(loop.BAND, loop.SAMPLE_RATE, nominal.b2)
-    ideal_at = lambda g: phase_mean_db(
-        lambda phase: ideal_point(samples, ideal_best.amplitude_dbfs, g, threshold, phase).sndr_db)
+    ideal_at = lambda g: phase_mean_db(lambda phase: ideal_point(samples, ideal_dbfs, g, threshold, phase).sndr_db)
     results["rounding_loss_ideal_db"] = ideal_at(ideal_g) - ideal_at(p.g_drawn)
-    model_best = peak(sweeps["nominal"])
-    model_at = lambda g: phase_mean_db(lambda phase: model_point(
-        replace(p, g=g), samples, model_best.amplitude_dbfs, seed, phase=phase).sndr_db)
+    model_dbfs = overload_dbfs(sweeps["nominal"]) - ROUNDING_BACKOFF_DB
+    model_at = lambda g: phase_mean_db(
+        lambda phase: model_point(replace(p, g=g), samples, model_dbfs, seed, phase=phase).sndr_db)
     results["rounding_loss_model_db"] = model_at(g_closed_form) - model_at(p.g)
+
+    # rounding alone on a linear loop, finer than the simulations resolve
     ntf_ratio = in_band_ntf_power(p.g_drawn, nominal.b2) / in_band_ntf_power(ideal_g, nominal.b2)
     results["rounding_loss_ntf_db"] = 10 * math.log10(ntf_ratio)
 

@@ -222,7 +222,7 @@ def test_figures_on_the_planned_loop():
     for name in ("sndr_peak_db", "sndr_nominal_db", "sndr_narrow_db", "sndr_wide_db", "peak_amplitude_dbfs",
                  "v1_peak_v", "v2_peak_v", "overload_dbfs", "ideal_peak_db", "g_closed_form", "g_drawn",
                  "g_measured", "f0_khz", "rounding_loss_ideal_db", "rounding_loss_model_db",
-                 "noise_snr_estimate_db"):
+                 "rounding_loss_ntf_db", "noise_snr_estimate_db"):
         assert math.isfinite(figures[name])
     assert figures["sndr_peak_db"] == min(figures[f"sndr_{case}_db"] for case in sndr.CASES)
     assert 56 < figures["ideal_peak_db"] < 66
@@ -230,6 +230,17 @@ def test_figures_on_the_planned_loop():
     assert figures["f0_khz"] == pytest.approx(577.4, abs=0.5)
     assert figures["overload_dbfs"] > figures["peak_amplitude_dbfs"]
     assert 65 < figures["noise_snr_estimate_db"] < 85
+    assert abs(figures["rounding_loss_ntf_db"]) < 1e-3
+
+
+def test_in_band_ntf_power():
+    # zeros at dc: the mean of (2 - 2 cos w)^2 = 6 - 8 cos w + 2 cos 2w up to the band edge
+    edge = 2 * np.pi * loop.BAND / loop.SAMPLE_RATE
+    at_dc = (6 * edge - 8 * np.sin(edge) + np.sin(2 * edge)) / edge
+    assert sndr.in_band_ntf_power(0.0, 1.0) == pytest.approx(at_dc, rel=1e-3)
+    # zeros at band / sqrt(3) gain the textbook 3.5 dB of a second-order loop
+    optimal = ideal_loop.optimal_g(loop.BAND, loop.SAMPLE_RATE)
+    assert 10 * np.log10(at_dc / sndr.in_band_ntf_power(optimal, 1.0)) == pytest.approx(3.52, abs=0.05)
 
 
 # parameter files
