@@ -93,6 +93,7 @@ def draw(path, sweeps, ideal):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.sweep")
     parser.add_argument("--folder", help="read CORNER/params.json under this folder instead of the bench runs")
+    parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--table", type=Path, default=TABLE)
     parser.add_argument("--picture", type=Path, default=PICTURE)
     options = parser.parse_args(arguments)
@@ -102,8 +103,8 @@ def main(arguments=None):
     sweeps = {}
     for corner, (source, path) in files.items():
         print(f"{corner}: {path} ({source})", flush=True)
-        sweeps[corner] = corner_sweeps(params.read(path))
-    ideal = ideal_sweep()
+        sweeps[corner] = corner_sweeps(params.read(path), options.samples)
+    ideal = ideal_sweep(options.samples)
 
     write_table(options.table, sweeps, ideal)
     draw(options.picture, sweeps, ideal)

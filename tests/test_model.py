@@ -303,3 +303,18 @@ def test_sweep_prefers_the_whole_check(tmp_path, monkeypatch):
     assert sweep.parameter_file("tt")[0] == "signoff run"
     (runs["signoff run"] / "tt" / "params.json").unlink()
     assert sweep.parameter_file("tt")[0] == "signoff sim"
+
+
+def test_sweep_writes_every_corner_and_the_ideal_loop(tmp_path, capsys):
+    for corner in sweep.corners():
+        (tmp_path / corner).mkdir()
+        params.write(params.nominal(corner), tmp_path / corner / "params.json")
+    table = tmp_path / "sndr.csv"
+    picture = tmp_path / "sndr.png"
+    sweep.main(["--folder", str(tmp_path), "--samples", "1024", "--table", str(table), "--picture", str(picture)])
+    rows = table.read_text().splitlines()
+    assert rows[0] == "corner,case,amplitude_dbfs,sndr_db,v1_peak_v,v2_peak_v"
+    assert {row.split(",")[0] for row in rows[1:]} == {"tt", "ss_cold", "ss_hot", "ff_cold", "ideal"}
+    assert {row.split(",")[2] for row in rows[1:]} >= {"-40", "-20", "-12", "-1"}
+    assert picture.stat().st_size > 10000
+    assert "ss_hot: " + str(tmp_path / "ss_hot" / "params.json") + " (--folder)" in capsys.readouterr().out
