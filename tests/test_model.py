@@ -288,7 +288,8 @@ def test_sweep_corners_come_from_the_limits():
 
 
 def test_sweep_names_the_command_for_a_missing_corner(tmp_path):
-    params.write(NOMINAL, (tmp_path / "tt").mkdir() or tmp_path / "tt" / "params.json")
+    (tmp_path / "tt").mkdir()
+    params.write(NOMINAL, tmp_path / "tt" / "params.json")
     assert sweep.parameter_file("tt", tmp_path) == ("--folder", tmp_path / "tt" / "params.json")
     with pytest.raises(params.ParameterError, match="signoff sim signoff/runreso.toml model --corner ss_cold"):
         sweep.parameter_file("ss_cold", tmp_path)
