@@ -9,8 +9,12 @@ THRESHOLD = 0.75
 
 
 def zero_frequency(g, b2, sample_rate):
-    """Frequency of the noise-transfer-function zeros, 1 - (2 - g b2) z^-1 + z^-2."""
-    return np.arccos(1 - g * b2 / 2) * sample_rate / (2 * np.pi)
+    """Frequency of the noise-transfer-function zeros, 1 - (2 - g b2) z^-1 + z^-2.
+
+    Where g b2 is negative the zeros are real and off the unit circle, and the noise is least at DC,
+    so the frequency reads 0.
+    """
+    return np.arccos(np.clip(1 - g * b2 / 2, -1, 1)) * sample_rate / (2 * np.pi)
 
 
 def optimal_g(band, sample_rate, b2=B2):

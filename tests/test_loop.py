@@ -12,6 +12,8 @@ def test_optimal_g_and_zero_frequency():
     # f0 goes as the square root of g, so doubling g moves it by sqrt(2)
     ratio = loop.zero_frequency(2 * g, 1.0, RATE) / loop.zero_frequency(g, 1.0, RATE)
     assert abs(ratio - np.sqrt(2)) < 1e-3
+    # a resonator of the wrong sign has real zeros, whose notch sits at DC
+    assert loop.zero_frequency(-g, 1.0, RATE) == 0
 
 
 def test_ideal_loop_follows_a_dc_input_with_either_sign():
