@@ -1,6 +1,7 @@
 import numpy as np
 
 from meas import deck, record
+from model import blocks, loop
 
 WAIT_CYCLES = 12
 SUM_CYCLES = 128
@@ -67,15 +68,22 @@ def check_fractions(results):
     return results
 
 
+def match_pct(transistor, model):
+    """Worst |model sum - transistor sum| over the fractions, in % of the 128-cycle full scale."""
+    if sorted(transistor) != sorted(FRACTIONS.values()) or sorted(model) != sorted(transistor):
+        raise record.RecordError("the sums do not hold exactly the three fractions")
+    return max(abs(model[fraction] - transistor[fraction]) for fraction in transistor) / SUM_CYCLES * 100
+
+
 NAMES = {(0, 0): "zero", (0, 1): "plus", (1, 0): "minus"}
 
 
 def main():
-    # the three fractions run as three processes at once, one test each
+    # the three fractions run as three processes at once, one test each, beside the model's block runs
     folder = record.run_folder()
     jobs = [(folder / name, deck.build("bench/tm.spice", {"selhigh": code[0], "sellow": code[1]}))
             for code, name in NAMES.items()]
-    deck.run_all(jobs)
+    deck.run_all(jobs + blocks.jobs(folder / "blocks"))
     vdd = record.supply()
     results = []
     for code, name in NAMES.items():
@@ -88,6 +96,13 @@ def main():
         record.emit(f"sum_{name}", total)
     record.emit("err_pct", max(error_pct(total, fraction) for fraction, total, _ in results))
     record.emit("logic_passes", sum(logic_pass for _, _, logic_pass in results))
+
+    # the model on parameters from the same corner's block runs
+    parameters, _ = blocks.read(folder / "blocks")
+    model = {fraction: loop.test_mode_sum(fraction, parameters) for fraction in FRACTIONS.values()}
+    for code, name in NAMES.items():
+        record.emit(f"model_sum_{name}", model[FRACTIONS[code]])
+    record.emit("match_pct", match_pct({fraction: total for fraction, total, _ in results}, model))
 
 
 if __name__ == "__main__":

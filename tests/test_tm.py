@@ -107,3 +107,23 @@ def test_both_decisions_count_only_inside_the_window():
     columns["dn"][inside] = VDD
     with pytest.raises(record.RecordError):
         tm.analyse(columns, VDD)
+
+
+def test_match_is_the_worst_fraction_in_either_order():
+    transistor = {0.0: 1, 0.5: 64, -0.5: -63}
+    for model in ({0.0: 0, 0.5: 64, -0.5: -66}, {0.0: -2, 0.5: 64, -0.5: -63}, {0.0: 1, 0.5: 61, -0.5: -63}):
+        assert tm.match_pct(transistor, model) == pytest.approx(3 / 128 * 100)
+        assert tm.match_pct(model, transistor) == pytest.approx(3 / 128 * 100)
+    assert tm.match_pct(transistor, dict(transistor)) == 0
+
+
+def test_match_of_the_recorded_sums():
+    # tt sums of the check of commit 948632f against the ideal loop's 0, +63 and -63
+    assert tm.match_pct({0.0: 1, 0.5: 64, -0.5: -63}, {0.0: 0, 0.5: 63, -0.5: -63}) == pytest.approx(0.78125)
+
+
+def test_match_without_every_fraction_fails():
+    with pytest.raises(record.RecordError):
+        tm.match_pct({0.0: 1, 0.5: 64}, {0.0: 0, 0.5: 64})
+    with pytest.raises(record.RecordError):
+        tm.match_pct({0.0: 1, 0.5: 64, -0.5: -63}, {0.0: 0, 0.5: 64, 0.25: -64})
