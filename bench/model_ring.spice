@@ -8,7 +8,7 @@ runreso integrators for the model, a dac kick, an input kick, then the resonator
 * and leaves v2 near -0.25 V to ring from
 .param tdac={tclk0+30.5*period+0.5n} tdac_end={tclk0+31.25*period}
 .param tkick={tclk0+30.75*period} kick=0.5
-.param tstop={tclk0+58*period}
+.param tstop={tclk0+70*period}
 
 * bench
 xsup vdd supply

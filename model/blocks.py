@@ -21,7 +21,7 @@ INPUT_KICK = 31
 RING_FIRST = 32
 # The ring is fitted only while |v2| stays under this share of OTA2's clip level, so a resonator
 # that grows (g of the wrong sign) is read before the ota limits it.
-RING_SHARE = 0.75
+RING_SHARE = 0.9
 
 # step responses
 SLOPE_SPAN = 50e-12
@@ -111,7 +111,11 @@ def ring_run(columns, vdd, v2_clip):
     p2_fall = record.crossings(time, p2, level, rising=False)
     v1_wave = record.column(columns, "v1")
     v2_wave = record.column(columns, "v2")
-    cycles = len(edges) - 1
+    if len(edges) < 2:
+        raise record.RecordError("ring record has no clock")
+    # the cycles whose p2 ends inside the record
+    period = float(np.median(np.diff(edges)))
+    cycles = int(np.count_nonzero(edges[1:] + 0.25 * period < time[-1]))
     if cycles < RING_FIRST + 10:
         raise record.RecordError("ring record ends before the ring")
 
@@ -119,8 +123,6 @@ def ring_run(columns, vdd, v2_clip):
     windows = {cycle: int1.phase_window(edges, p2_rise, p2_fall, cycle, "p2")
                for cycle in range(QUIET[0] - 1, cycles)}
     reads = np.array([windows[cycle][1] - int1.FINAL_LEAD for cycle in sorted(windows)])
-    if reads[-1] > time[-1]:
-        raise record.RecordError("ring record ends inside the last p2")
     first = min(windows)
     v1 = dict(zip(sorted(windows), record.sample(time, v1_wave, reads)))
     v2 = dict(zip(sorted(windows), record.sample(time, v2_wave, reads)))
@@ -137,10 +139,9 @@ def ring_run(columns, vdd, v2_clip):
     b2 = (move(v2, INPUT_KICK) - move(v2, DAC_KICK)) / move(v1, DAC_KICK)
 
     # g b2 = 2 r - a1 holds whether the ring oscillates or not
-    ring_cycles = [cycle for cycle in range(RING_FIRST, max(windows) + 1)]
     limit = RING_SHARE * v2_clip
     kept = []
-    for cycle in ring_cycles:
+    for cycle in range(RING_FIRST, max(windows) + 1):
         if abs(v2[cycle]) > limit:
             break
         kept.append(v2[cycle])
@@ -175,7 +176,10 @@ def servo_points(log):
             raise record.RecordError(f"servo line {match.group(0)!r} is not numbers") from None
     if not points:
         raise record.RecordError("the ota run printed no servo points")
-    return np.array(points)
+    points = np.array(points)
+    if not np.all(np.isfinite(points)):
+        raise record.RecordError("the ota run printed servo points that are not finite")
+    return points
 
 
 def gain_and_clip(points):

@@ -129,8 +129,8 @@ def test_ring_that_does_not_oscillate_reads_negative_g():
 
 
 def test_growing_ring_is_read_before_the_ota_clips_it():
-    # v2 grows past 0.6 V near cycle 50 and is held at 0.7 V from cycle 52
-    found = blocks.ring_run(ring_record(g=-0.02, clip=0.7), VDD, v2_clip=0.8)
+    # v2 grows past 0.675 V (90% of the clip level) near cycle 51 and is held at 0.7 V from cycle 52
+    found = blocks.ring_run(ring_record(g=-0.02, clip=0.7), VDD, v2_clip=0.75)
     assert found["g"] == pytest.approx(-0.02, rel=0.02)
     assert 8 <= found["ring_samples"] < 22
 
@@ -178,6 +178,8 @@ def test_garbled_or_empty_servo_fails():
         blocks.servo_points("no servo here\n")
     with pytest.raises(record.RecordError):
         blocks.servo_points("servo 0 0.1 nan-ish\n")
+    with pytest.raises(record.RecordError):
+        blocks.servo_points("servo 0 0 nan\n")
     no_zero = "servo 0.1 0.1 60\nservo 0.2 0.2 59\n"
     with pytest.raises(record.RecordError):
         blocks.gain_and_clip(blocks.servo_points(no_zero))
