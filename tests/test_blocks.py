@@ -266,15 +266,15 @@ X2 sn an0 cap_cmim w=9.075u l=9.075u
 X3 sp ap1 cap_cmim w=9.075u l=9.075u
 X4 sn an1 cap_cmim
 + w=9.075u l=9.075u
-X10 sp ap2 cap_cmim w=9.075u l=9.075u
-X11 sn an2 cap_cmim w=9.075u l=9.075u
-X12 ap3 sp cap_cmim w=9.075u l=9.075u
-X13 sn an3 cap_cmim w=9.075u l=9.075u
-X5 gp v1p cap_cmim w=9.075u l=9.075u m=8
-X6 v1n gn cap_cmim w=9.075u l=9.075u m=8
-X7 sp cgp cap_cmim w=1.9u l=1.895u
-X8 sn cgn cap_cmim w=1.9u l=1.895u
-X9 top bot cap_cmim w=12u l=12u
+X5 sp ap2 cap_cmim w=9.075u l=9.075u
+X6 sn an2 cap_cmim w=9.075u l=9.075u
+X7 ap3 sp cap_cmim w=9.075u l=9.075u
+X8 sn an3 cap_cmim w=9.075u l=9.075u
+X9 gp v1p cap_cmim w=9.075u l=9.075u m=8
+X10 v1n gn cap_cmim w=9.075u l=9.075u m=8
+X11 sp cgp cap_cmim w=1.9u l=1.895u
+X12 sn cgn cap_cmim w=1.9u l=1.895u
+X13 top bot cap_cmim w=12u l=12u
 Cw0 sp cgp 1.7f
 .ends int1
 .subckt int2 v1p v1n
@@ -310,9 +310,9 @@ def test_missing_or_garbled_capacitors_fail():
     with pytest.raises(record.RecordError):
         blocks.capacitors(NETLIST.replace(".subckt int2", ".subckt other"))
     with pytest.raises(record.RecordError):
-        blocks.capacitors(NETLIST.replace("X8 sn cgn", "X8 sn cgx"))
+        blocks.capacitors(NETLIST.replace("sn cgn cap_cmim", "sn cgx cap_cmim"))
     with pytest.raises(record.RecordError):
-        blocks.capacitors(NETLIST.replace("w=1.9u l=1.895u\nX8", "w=1.9q? l=1.895u\nX8"))
+        blocks.capacitors(NETLIST.replace("sp cgp cap_cmim w=1.9u", "sp cgp cap_cmim w=1.9q?"))
 
 
 def test_ota_deck_takes_either_cell():
