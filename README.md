@@ -179,14 +179,15 @@ from them into `doc/sizing.md`. `.ci/run` installs the Python packages into `bui
 
 ## Benches
 
-Every bench is a plain ngspice deck under `bench/` run by `signoff`, except tm, the two loop benches, logic and
+Every bench is a plain ngspice deck under `bench/` run by `signoff`, except tm, model, the two loop benches, logic and
 flow, which are commands. The bench supply, references, bias current and clock come from `bench/refs.spice`, each through a
 source impedance with real edges, and every whole-circuit bench starts from a supply ramp. Measurement scripts are
 in `meas/`, with their tests in `tests/`.
 
 | bench | what it runs | figures |
 |---|---|---|
-| tm | the whole modulator in test mode, one process for each fraction | err_pct, the three sums, logic_passes |
+| tm | the whole modulator in test mode, one process for each fraction, beside the model's block runs and its own test-mode sums at the same corner | err_pct, the three sums, logic_passes, the model's sums, match_pct |
+| model | the model's block runs at the corner (`model/blocks.py`), then the model's SNDR sweeps | every parameter, sndr_peak_db and the model's other figures (see the behavioural model) |
 | typ | the whole modulator in normal mode, 64 warm-up cycles, 1024 samples of a -3 dBFS tone in bin 5, Hann window, at tt (`signoff/long/typ.toml`, by `make typ`) | sndr_db, ideal_sndr_db, loss_db, power_mw, v1_peak_v, v2_peak_v, int_rst_max_v |
 | ota1_gain | OTA1 in a DC servo at 1.08 V | gain_min_db over a 0.6 Vpp swing |
 | ota1_loop, ota2_loop | AC loop gain at the integrator's feedback factor and load, and each booster loop broken by a Tian probe at its output (`meas/probe.py` moves the cascode gates onto probe nets) | pm_dm_deg, pm_cm_deg, pm_boost_deg, ugf_dm_mhz |
@@ -200,10 +201,12 @@ in `meas/`, with their tests in `tests/`.
 | logic | cocotb bench of the test-mode logic against a cycle model, and an Icarus reset test | failures, unknown_outputs |
 | flow | the kit's OpenROAD flow on the logic, then timing at the slow and fast corners with a 5% derate | route_violations, setup_slack_ns, hold_slack_ns |
 
-Three faults are planted as patches in `tests/faults/`: OTA1's main cascodes wired to the vbnc line instead of
-their boosters (caught by ota1_gain, on OTA1 redrawn and extracted from the patched schematic), the logic's pass window compared with `<` instead of `<=` (caught by the
-logic bench), and one piece of the input pair's common-centroid row drawn as xm1 where xm2 belongs (caught by
-LVS in `signoff/core.toml`). The fault that moves a figure of the model waits for the model.
+Four faults are planted as patches in `tests/faults/`: OTA1's main cascodes wired to the vbnc line instead of
+their boosters (caught by ota1_gain, on OTA1 redrawn and extracted from the patched schematic), the resonator
+capacitor Cg switched to its own side's v2 plate, so that g turns negative (caught by sndr_model, on int1 redrawn
+and extracted), the logic's pass window compared with `<` instead of `<=` (caught by the logic bench), and one
+piece of the input pair's common-centroid row drawn as xm1 where xm2 belongs (caught by LVS in
+`signoff/core.toml`).
 
 ## CPU time
 
@@ -222,10 +225,11 @@ so it runs by `make typ` from `signoff/long/typ.toml`.
 | bench | CPU at one corner |
 |---|---|
 | typ | about 160 min (1093 cycles, schematics), outside the check |
-| tm | over 25 min for each of its three parallel processes with the drawn cells (18 to 20 min on the schematics) |
+| tm | over 25 min for each of its three parallel processes with the drawn cells (18 to 20 min on the schematics), and the model's block runs |
 | in_track | 15 to 17 min with the drawn cells, its step held to 0.1 ns |
 | res_ring | about 10 min |
 | int1_settle | about 6 min (two cases) |
+| model | about 3 min (2.5 to 2.9 min of block runs and about 10 s of sweeps) |
 | quant_offset | 35 s a sample, 30 samples |
 | flow | 8 min, no corners |
 | core.toml | about 5 min for DRC, LVS and extraction, and about 6 min a corner for int1_track |
