@@ -145,6 +145,10 @@ let bp_db = db(tbp)
 let bp_ph = 180/pi*cph(tbp)
 let bn_db = db(tbn)
 let bn_ph = 180/pi*cph(tbn)
+* differential loop gain for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata ota1_loop.txt dm_db dm_ph
 meas ac ugf_dm when dm_db=0 fall=1
 meas ac ph_dm find dm_ph at=ugf_dm
 meas ac ugf_cm when cm_db=0 fall=1
