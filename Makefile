@@ -2,8 +2,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# the commit a run is made from, and whether the tree held changes
+COMMIT = { git rev-parse --short HEAD; if [ -z "$$(git status --porcelain)" ]; then echo clean; else echo modified; fi; }
 
-.PHONY: all logic layout netlists picture extract tables typ crossings test check clean
+.PHONY: all logic layout netlists picture extract tables typ crossings test check datasheet clean
 
 all: logic
 
@@ -36,7 +38,9 @@ tables:
 	$(PYTHON) tools/tables.py
 	$(PYTHON) tools/size.py
 
+# the commit goes beside the run folder, which signoff empties when it starts
 typ: logic netlists
+	@mkdir -p build/typ; $(COMMIT) > build/typ/commit
 	$(SIGNOFF) sim signoff/long/typ.toml typ --corner tt
 
 crossings: logic
@@ -47,13 +51,18 @@ test:
 
 # the configurations run side by side, each into its own log, printed once all have ended
 check: logic layout netlists test
-	@mkdir -p build/check; status=0; pids=""; \
+	@mkdir -p build/check; $(COMMIT) > build/check/commit; status=0; pids=""; \
 	for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/check/$$(basename $$config .toml).log; echo; done; \
 	exit $$status
+
+# doc/datasheet.md and its plots, from the last make check, make typ and make sndr
+datasheet:
+	$(PYTHON) -m tools.plots
+	$(PYTHON) -m tools.datasheet
 
 clean:
 	rm -rf build

@@ -10,7 +10,8 @@ BAND = 1e6
 FULL_SCALE = 0.5
 
 
-def analyse(columns, vdd):
+def symbols(columns, vdd):
+    """x over the warm-up and the record, in FS, the recorded y, and the time of the first recorded edge."""
     time = record.column(columns, "time")
     level = vdd / 2
     edges = record.crossings(time, record.column(columns, "clk"), level, rising=True)
@@ -39,12 +40,17 @@ def analyse(columns, vdd):
     start = released[-1]
     instants = record.next_after(falls, edges[start:last])
     x = record.sample(time, record.column(columns, "vin"), instants) / FULL_SCALE
+    return x, y, edges[first]
 
+
+def analyse(columns, vdd):
+    x, y, recorded = symbols(columns, vdd)
     band_bins = spectrum.band_bin(SAMPLES, SAMPLE_RATE, BAND)
     sndr = spectrum.sndr_db(y, TONE_BIN, band_bins)
     ideal = spectrum.sndr_db(loop.ideal(x)[WARM_UP:], TONE_BIN, band_bins)
 
-    running = time >= edges[first]
+    time = record.column(columns, "time")
+    running = time >= recorded
     v1 = record.column(columns, "v1")[running]
     v2 = record.column(columns, "v2")[running]
     reset_level = record.column(columns, "int_rst")[running]

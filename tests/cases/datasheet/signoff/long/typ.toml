@@ -1,0 +1,6 @@
+include = "signoff/runreso.limits.toml"
+name = "runreso-typ"
+
+[[bench]]
+name = "typ"
+deck = "bench/typ.spice"
