@@ -44,7 +44,8 @@ def tree(tmp_path, values="values.csv"):
     nominal = json.loads((CASES / "runreso" / "params.json").read_text())
     for index, corner in enumerate(CORNERS):
         folder = spec / "model" / corner
-        write_figures(folder, {name: 60.0 + index for name, _, _ in datasheet.MODEL_FIGURES})
+        figures = [name for name, _, _ in datasheet.MODEL_FIGURES]
+        write_figures(folder, {name: 60.0 + 11 * row + index for row, name in enumerate(figures)})
         (folder / "params.json").write_text(json.dumps(nominal | {"corner": corner}))
         write_figures(spec / "tm" / corner, {"sum_zero": 1, "sum_plus": 64, "sum_minus": -63,
                                              "err_pct": 0.78125, "logic_passes": 3})
@@ -208,7 +209,7 @@ def test_missed_row_printed_as_missed(tmp_path, values):
     lines = {line.split(",")[0].strip("| "): line for line in datasheet.electrical(run, {}).splitlines()[2:]}
     settle = [cell.strip() for cell in lines["int1_settle"].split("|")[1:-1]]
     assert settle[3:7] == ["7.23", "8.61 (missed)", "8.7 (missed)", "6.13"]
-    assert settle[8] == "missed at ss_cold, ss_hot"
+    assert settle[8] == "missed at ss_cold, ss_hot, open in `signoff/pending`"
     stretch = lines["int1_settle_stretch"]
     assert "| 6.13 (missed) | schematic | missed at tt, ss_cold, ss_hot, ff_cold, stretch |" in stretch
     typical = [cell.strip() for cell in lines["typ_sndr"].split("|")[1:-1]]
@@ -301,7 +302,9 @@ def test_datasheet_from_a_synthetic_check(project, tmp_path):
     assert "| VREFP | 0.8 | V |" in text
     assert "| VDD | 1.08 to 1.32, 1.2 typical | V |" in text
     assert "8.7 (missed)" in text
-    assert "| peak SNDR, worst of the three dead zones | dB | 60 | 61 | 62 | 63 |" in text
+    assert "| peak SNDR, worst of the three dead zones (dB) | 60 | 61 | 62 | 63 |" in text
+    assert "| g, closed form | 181 | 182 | 183 | 184 |" in text
+    assert "| OTA1 gain (dB) | 180 | 180 | 180 | 180 |" in text
     assert "| tt | nominal | 60.1 | -4 | -6 to -2 |" in text
     assert "| ideal | nominal | 61.7 | -3 | -6 to -2 |" in text
     assert "| sum, x = +FS/2 | 64 | 64 | 64 | 64 |" in text
@@ -319,7 +322,7 @@ def test_datasheet_names_what_is_missing(project, tmp_path):
     with pytest.raises(RunError, match="ss_hot.*v2_peak_v"):
         datasheet.write(project, tmp_path / "datasheet.md")
     shutil.rmtree(spec / "model" / "ss_hot")
-    with pytest.raises(RunError, match="0 run folders at ss_hot"):
+    with pytest.raises(RunError, match="bench model did not run at ss_hot"):
         datasheet.write(project, tmp_path / "datasheet.md")
     (spec / "values.csv").unlink()
     with pytest.raises(RunError, match="values.csv: missing"):

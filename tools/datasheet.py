@@ -70,6 +70,7 @@ SHORT = {
 }
 
 MODEL_ROWS = ("sndr_model", "sndr_model_stretch", "model_match")
+OPEN = ", open in `signoff/pending`"
 NETLIST_OF_BENCH = {"logic": "RTL", "flow": "routed"}
 
 MODEL_FIGURES = [
@@ -143,6 +144,10 @@ def number(value, digits=4):
         return str(int(value))
     text = f"{value:.{digits}g}"
     return text.replace("e-0", "e-").replace("e+0", "e")
+
+
+def labelled(label, unit):
+    return f"{label} ({unit})" if unit else label
 
 
 def table(header, lines):
@@ -231,7 +236,7 @@ def status_text(row, run, extra):
             word = "met" if all(row.margin(value) >= 0 for found in other.values[row.name].values()
                                 for value in found) else "missed"
             return f"{word} by {other.label}, outside the check"
-        return f"not measured: {run.faults[row.name]}"
+        return f"not measured: {run.faults[row.name]}" + (OPEN if row.name in run.pending else "")
     status = run.status[row.name]
     if status == "missed":
         found = run.values[row.name]
@@ -240,6 +245,8 @@ def status_text(row, run, extra):
         status = f"missed at {', '.join(missed)}"
     if row.samples:
         status += f", {row.samples} samples"
+    if row.name in run.pending and status != "met":
+        status += OPEN
     return status + (", stretch" if row.stretch else "")
 
 
@@ -272,11 +279,10 @@ def model_section(run, paths):
         missing = [name for name, _, _ in MODEL_FIGURES if name not in found[corner]]
         if missing:
             raise RunError(f"{folder}: the model bench printed no {', '.join(missing)}")
-    figures = table(["figure", "unit", *corners],
-                    [[label, unit] + [number(found[corner][name]) for corner in corners]
-                     for name, label, unit in MODEL_FIGURES])
-    parameter_table = table(["parameter", "unit", *corners],
-                            [[label, unit] + [number(getattr(parameters[corner], name)) for corner in corners]
+    figures = table(["figure", *corners], [[labelled(label, unit)] + [number(found[corner][name]) for corner in corners]
+                                           for name, label, unit in MODEL_FIGURES])
+    parameter_table = table(["parameter", *corners],
+                            [[labelled(label, unit)] + [number(getattr(parameters[corner], name)) for corner in corners]
                              for name, label, unit in MODEL_PARAMETERS])
     return figures, parameter_table
 
@@ -337,7 +343,8 @@ def typ_figures(typ_run):
     missing = [name for name, _, _ in TYP_FIGURES if name not in found]
     if missing:
         raise RunError(f"{folder}: the typ bench printed no {', '.join(missing)}")
-    return table(["figure", "unit", corner], [[label, unit, number(found[name])] for name, label, unit in TYP_FIGURES])
+    return table(["figure", corner],
+                 [[labelled(label, unit), number(found[name])] for name, label, unit in TYP_FIGURES])
 
 
 def ports(path):

@@ -72,6 +72,7 @@ class Run:
     faults: dict
     verdict: str = ""
     checks: dict = field(default_factory=dict)
+    pending: set = field(default_factory=set)
 
 
 def load_toml(path, root=ROOT):
@@ -203,7 +204,7 @@ def read_status(path, config):
 
 
 def read_report(path):
-    """The verdict, {item: text} of the specification check and {check: status} from signoff's report.json."""
+    """The verdict, {item: text} and the pending items of the specification check, and {check: status}."""
     path = Path(path)
     if not path.is_file():
         raise RunError(f"{path}: missing, so the check did not finish")
@@ -212,6 +213,7 @@ def read_report(path):
         verdict = report["verdict"]
         spec = report["checks"]["spec"]
         items = {item["name"]: item["text"] for item in spec["items"]}
+        pending = {item["name"] for item in spec["items"] if item.get("pending")}
         notes = spec.get("notes", [])
         checks = {name: check["status"] for name, check in report["checks"].items()}
         checks |= {name: "not run" for name in report.get("not_run", [])}
@@ -221,7 +223,7 @@ def read_report(path):
         found = re.match(r"stretch row (\w+), not measured: (.*)", note)
         if found:
             items[found[1]] = found[2]
-    return verdict, items, checks
+    return verdict, items, checks, pending
 
 
 def read_commit(path):
@@ -237,7 +239,7 @@ def read_commit(path):
 def check_run(config, folder, label):
     """A whole signoff run, every row either measured at all its corners or given a reason."""
     folder = Path(folder)
-    verdict, faults, checks = read_report(folder / "report.json")
+    verdict, faults, checks, pending = read_report(folder / "report.json")
     values = read_values(folder / "spec" / "values.csv", config)
     status = read_status(folder / "spec" / "table.md", config)
     for row in config.rows:
@@ -253,7 +255,7 @@ def check_run(config, folder, label):
             inside = all(row.margin(value) >= 0 for found in values[row.name].values() for value in found)
             if inside != (status[row.name] == "met"):
                 raise RunError(f"{folder}: {row.name} is '{status[row.name]}' in table.md against its own values")
-    return Run(label, folder, config, values, status, faults, verdict, checks)
+    return Run(label, folder, config, values, status, faults, verdict, checks, pending)
 
 
 def sim_run(config, folder, label):
@@ -303,7 +305,9 @@ def point_folders(run, bench, corner):
 
 def run_folder(run, bench, corner):
     found = point_folders(run, bench, corner)
-    if len(found) != 1:
+    if not found:
+        raise RunError(f"{run.folder / 'spec' / bench}: bench {bench} did not run at {corner}")
+    if len(found) > 1:
         raise RunError(f"{run.folder / 'spec' / bench}: {len(found)} run folders at {corner}, expected one")
     return found[0]
 
