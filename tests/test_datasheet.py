@@ -309,6 +309,8 @@ def test_datasheet_from_a_synthetic_check(project, tmp_path):
     assert "| ideal | nominal | 61.7 | -3 | -6 to -2 |" in text
     assert "| sum, x = +FS/2 | 64 | 64 | 64 | 64 |" in text
     assert "| 01 | +1/2 | 0111 | +64 |" in text
+    assert "| tm_sel[1:0] | in | test fraction, asynchronous to clk |" in text
+    assert "| int_rst | out | integrator reset |" in text
     assert "no `make typ` run folder was found" in text
     assert "| runreso | OPEN |" not in text and "| `signoff/runreso.toml` | OPEN |" in text
     assert "\n\n\n" not in text

@@ -38,6 +38,20 @@ PINS = {
     "vss": ("supply", "ground"),
 }
 
+LOGIC_PORTS = {
+    "clk": "sampling clock",
+    "rst_n": "asynchronous reset, low holds int_rst and clears every state",
+    "tm_en": "test enable, asynchronous to clk",
+    "tm_sel": "test fraction, asynchronous to clk",
+    "dp": "latched decision y = +1",
+    "dn": "latched decision y = -1",
+    "tp": "test taps of the four Cs1 units",
+    "int_rst": "integrator reset",
+    "done": "test finished",
+    "pass": "test passed",
+    "fail": "test failed",
+}
+
 SHORT = {
     "tm_mean": "test-mode mean error, worst fraction",
     "typ_sndr": "SNDR of the typical record",
@@ -378,6 +392,15 @@ def spice_number(text):
     return float(found[1]) * scale[found[2]]
 
 
+def logic_ports(path):
+    text = Path(path).read_text()
+    found = re.findall(r"^\s*(input|output)\s+logic\s*(\[\d+:\d+\])?\s*(\w+)\s*,?\s*$", text, re.MULTILINE)
+    if sorted(name for _, _, name in found) != sorted(LOGIC_PORTS):
+        raise RunError(f"{path}: the ports {', '.join(name for _, _, name in found)} differ from the logic's table")
+    return table(["port", "direction", "function"],
+                 [[name + width, direction.removesuffix("put"), LOGIC_PORTS[name]] for direction, width, name in found])
+
+
 def logic_constants(path):
     text = Path(path).read_text()
     found = dict(re.findall(r"localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;", text))
@@ -606,7 +629,9 @@ of {count} times the fraction.
 {codes}
 
 tm_sel may change only while tm_en is low. done, pass and fail are cleared while tm_en is low. dp and dn high
-together end a test with fail. rst_n low holds the integrators in reset and clears the logic.
+together end a test with fail. The logic (`rtl/tm_ctrl.sv`) sits inside the top level with these ports:
+
+{logic_ports(paths.root / "rtl" / "tm_ctrl.sv")}
 
 The tm bench runs each fraction on the whole modulator. Its sums in {main.label}:
 
