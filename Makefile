@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # the commit a run is made from, and whether the tree held changes
 COMMIT = { git rev-parse --short HEAD; if [ -z "$$(git status --porcelain)" ]; then echo clean; else echo modified; fi; }
 
-.PHONY: all logic layout netlists picture extract tables typ crossings test check datasheet clean
+.PHONY: all logic layout netlists picture extract tables typ model sndr crossings test check datasheet clean
 
 all: logic
 
@@ -42,6 +42,15 @@ tables:
 typ: logic netlists
 	@mkdir -p build/typ; $(COMMIT) > build/typ/commit
 	$(SIGNOFF) sim signoff/long/typ.toml typ --corner tt
+
+# the model's tests, then its bench at tt: block runs, parameters and the SNDR figures
+model: netlists
+	$(PYTHON) -m pytest -q tests/test_model.py
+	$(SIGNOFF) sim signoff/runreso.toml model --corner tt
+
+# the long record at every corner, from the parameters the model bench left in build/signoff
+sndr:
+	$(PYTHON) -m model.sweep
 
 crossings: logic
 	$(PYTHON) crossings/run.py
