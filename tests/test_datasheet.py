@@ -303,7 +303,8 @@ def test_datasheet_from_a_synthetic_check(project, tmp_path):
     assert "| VDD | 1.08 to 1.32, 1.2 typical | V |" in text
     assert "8.7 (missed)" in text
     assert "| peak SNDR, worst of the three dead zones (dB) | 60 | 61 | 62 | 63 |" in text
-    assert "| g, closed form | 181 | 182 | 183 | 184 |" in text
+    row = [name for name, _, _ in datasheet.MODEL_FIGURES].index("g_closed_form")
+    assert "| g, closed form | " + " | ".join(str(60 + 11 * row + index) for index in range(4)) + " |" in text
     assert "| OTA1 gain (dB) | 180 | 180 | 180 | 180 |" in text
     assert "| tt | nominal | 60.1 | -4 | -6 to -2 |" in text
     assert "| ideal | nominal | 61.7 | -3 | -6 to -2 |" in text
@@ -357,3 +358,11 @@ def test_sweep_older_than_the_check_fails(project, tmp_path):
     os.utime(project.sndr, (1e8, 1e8))
     with pytest.raises(RunError, match="older than the last make check"):
         datasheet.write(project, tmp_path / "datasheet.md")
+
+
+def test_model_spectrum_takes_the_record_in_volts():
+    n = np.arange(1088)
+    x = 10 ** (-3 / 20) * np.sin(2 * np.pi * 5 * (n + 0.5) / 1024)
+    y = plots.model_symbols(x, params.nominal("tt"))
+    assert np.mean(y == loop.ideal(x)) > 0.99
+    assert np.mean(plots.model_symbols(2 * x, params.nominal("tt")) == loop.ideal(x)) < 0.9

@@ -96,6 +96,7 @@ MODEL_FIGURES = [
     ("v1_peak_v", "v1 peak at the SNDR peak", "V"),
     ("v2_peak_v", "v2 peak at the SNDR peak", "V"),
     ("overload_dbfs", "overload amplitude", "dBFS"),
+    ("dead_zone_shift_v", "dead-zone shift for three sigma, at u", "V"),
     ("ideal_peak_db", "ideal loop, peak SNDR", "dB"),
     ("ideal_narrow_db", "ideal loop, dead zone narrowed", "dB"),
     ("ideal_wide_db", "ideal loop, dead zone widened", "dB"),
@@ -105,6 +106,7 @@ MODEL_FIGURES = [
     ("f0_khz", "NTF zero from the measured g", "kHz"),
     ("rounding_loss_ideal_db", "SNR lost by rounding g, ideal loop", "dB"),
     ("rounding_loss_model_db", "SNR lost by rounding g, model", "dB"),
+    ("rounding_loss_ntf_db", "SNR lost by rounding g, linear loop", "dB"),
     ("noise_in_band_uv_estimate", "in-band input noise (estimate)", "uV"),
     ("noise_snr_estimate_db", "noise-limited SNR at the peak amplitude (estimate)", "dB"),
 ]
