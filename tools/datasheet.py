@@ -209,6 +209,8 @@ def netlist_kind(run, row):
 
 def load_check(paths):
     """Every configuration's whole run, which must be newer than the commit file that make check wrote."""
+    if not paths.commit.is_file():
+        raise RunError(f"{paths.commit} is missing, so there is no whole check to read (make check writes it)")
     commit = runs.read_commit(paths.commit)
     started = paths.commit.stat().st_mtime
     checks = []
