@@ -10,6 +10,7 @@ import numpy as np
 
 from meas import loop, record, spectrum, typ
 from model import params
+from model.loop import simulate
 from tools import datasheet, runs
 from tools.runs import RunError
 
@@ -111,10 +112,6 @@ def plot_spectrum(y_transistor, y_model, zero, source, path):
 
 
 def model_symbols(x_fs, parameters):
-    try:
-        from model.loop import simulate
-    except ImportError as error:
-        raise RunError(f"the model's loop is not there ({error})") from None
     return np.asarray(simulate(np.asarray(x_fs) * typ.FULL_SCALE, parameters).y)
 
 
