@@ -50,6 +50,8 @@ def tree(tmp_path, values="values.csv"):
         write_figures(spec / "tm" / corner, {"sum_zero": 1, "sum_plus": 64, "sum_minus": -63,
                                              "err_pct": 0.78125, "logic_passes": 3})
         (spec / "tm" / corner / "cells.spice").write_text("* The cells of bench tm\n* ota1, extracted by the project\n")
+        (folder / "cells.spice").write_text("* The cells of bench model\n* int1, extracted by the project\n"
+                                           "* ota1, extracted by the project\n")
         (spec / "ota1_loop" / corner).mkdir(parents=True)
         (spec / "ota1_loop" / corner / "cells.spice").write_text("* The cells of bench ota1_loop\n* bias\n")
     write_figures(spec / "ota1_loop" / "tt", {"pm_dm_deg": 71.7, "ugf_dm_mhz": 243.5})
@@ -218,7 +220,7 @@ def test_missed_row_printed_as_missed(tmp_path, values):
     offset = [cell.strip() for cell in lines["quant_offset_upper"].split("|")[1:-1]]
     assert offset[1] == "sigma at most 12"
     assert offset[3:7] == ["4.94", "not run", "not run", "not run"]
-    assert "| model |" in lines["sndr_model"]
+    assert "| model, with extracted int1, ota1 |" in lines["sndr_model"]
     assert "| extracted ota1 |" in lines["tm_mean"]
     assert "| schematic |" in lines["ota1_pm"]
 

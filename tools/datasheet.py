@@ -199,11 +199,11 @@ def limit_text(row):
 
 
 def netlist_kind(run, row):
-    if row.name in MODEL_ROWS:
-        return "model"
     if row.bench in NETLIST_OF_BENCH:
         return NETLIST_OF_BENCH[row.bench]
     cells = runs.extracted_cells(run, row.bench)
+    if row.name in MODEL_ROWS:
+        return f"model, with extracted {', '.join(cells)}" if cells else "model"
     return f"extracted {', '.join(cells)}" if cells else "schematic"
 
 
