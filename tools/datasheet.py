@@ -107,23 +107,30 @@ MODEL_FIGURES = [
     ("rounding_loss_ideal_db", "SNR lost by rounding g, ideal loop", "dB"),
     ("rounding_loss_model_db", "SNR lost by rounding g, model", "dB"),
     ("rounding_loss_ntf_db", "SNR lost by rounding g, linear loop", "dB"),
-    ("noise_in_band_uv_estimate", "in-band input noise (estimate)", "uV"),
-    ("noise_snr_estimate_db", "noise-limited SNR at the peak amplitude (estimate)", "dB"),
+    ("noise_in_band_uv_estimate", "in-band input noise, estimate", "uV"),
+    ("noise_snr_estimate_db", "noise-limited SNR at the peak amplitude, estimate", "dB"),
 ]
 
 MODEL_PARAMETERS = [
-    ("b1", "b1, input", ""),
-    ("b1_dac", "b1, DAC", ""),
-    ("b2", "b2", ""),
-    ("c1", "c1", ""),
-    ("c2", "c2", ""),
-    ("ota1_gain_db", "OTA1 gain", "dB"),
-    ("ota2_gain_db", "OTA2 gain", "dB"),
-    ("int1_tau_ns", "int1 settling time constant", "ns"),
-    ("int1_slew_v_per_ns", "int1 slew rate", "V/ns"),
-    ("threshold_upper_v", "upper threshold at u", "V"),
-    ("threshold_lower_v", "lower threshold at u", "V"),
-    ("ota1_noise_v", "OTA1 input noise in band, from .noise (estimate)", "V"),
+    ("full_scale_v", "full scale", "V", 1),
+    ("b1", "b1, input", "", 1),
+    ("b1_dac", "b1, DAC", "", 1),
+    ("b2", "b2", "", 1),
+    ("g", "g", "", 1),
+    ("c1", "c1", "", 1),
+    ("c2", "c2", "", 1),
+    ("ota1_gain_db", "OTA1 gain", "dB", 1),
+    ("ota2_gain_db", "OTA2 gain", "dB", 1),
+    ("int1_tau_ns", "int1 settling time constant", "ns", 1),
+    ("int1_slew_v_per_ns", "int1 slew rate", "V/ns", 1),
+    ("int1_delay_ns", "int1 delay", "ns", 1),
+    ("int2_tau_ns", "int2 settling time constant", "ns", 1),
+    ("v1_clip_v", "v1 clipping level", "V", 1),
+    ("v2_clip_v", "v2 clipping level", "V", 1),
+    ("threshold_upper_v", "upper threshold at u", "V", 1),
+    ("threshold_lower_v", "lower threshold at u", "V", 1),
+    ("summer_gain", "summer gain to the comparators", "", 1),
+    ("ota1_noise_v", "OTA1 input noise in band, .noise estimate", "uV", 1e6),
 ]
 
 TM_FIGURES = [("sum_zero", "sum, x = 0"), ("sum_plus", "sum, x = +FS/2"), ("sum_minus", "sum, x = -FS/2"),
@@ -299,9 +306,9 @@ def model_section(run, paths):
             raise RunError(f"{folder}: the model bench printed no {', '.join(missing)}")
     figures = table(["figure", *corners], [[labelled(label, unit)] + [number(found[corner][name]) for corner in corners]
                                            for name, label, unit in MODEL_FIGURES])
-    parameter_table = table(["parameter", *corners],
-                            [[labelled(label, unit)] + [number(getattr(parameters[corner], name)) for corner in corners]
-                             for name, label, unit in MODEL_PARAMETERS])
+    parameter_table = table(["parameter", *corners], [
+        [labelled(label, unit)] + [number(getattr(parameters[corner], name) * scale) for corner in corners]
+        for name, label, unit, scale in MODEL_PARAMETERS])
     return figures, parameter_table
 
 
