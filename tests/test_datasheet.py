@@ -48,7 +48,8 @@ def tree(tmp_path, values="values.csv"):
         write_figures(folder, {name: 60.0 + 11 * row + index for row, name in enumerate(figures)})
         (folder / "params.json").write_text(json.dumps(nominal | {"corner": corner}))
         write_figures(spec / "tm" / corner, {"sum_zero": 1, "sum_plus": 64, "sum_minus": -63,
-                                             "err_pct": 0.78125, "logic_passes": 3})
+                                             "err_pct": 0.78125, "logic_passes": 3, "model_sum_zero": 0,
+                                             "model_sum_plus": 64, "model_sum_minus": -64, "match_pct": 0.78125})
         (spec / "tm" / corner / "cells.spice").write_text("* The cells of bench tm\n* ota1, extracted by the project\n")
         (folder / "cells.spice").write_text("* The cells of bench model\n* int1, extracted by the project\n"
                                            "* ota1, extracted by the project\n")
@@ -311,6 +312,7 @@ def test_datasheet_from_a_synthetic_check(project, tmp_path):
     assert "| tt | nominal | 60.1 | -4 | -6 to -2 |" in text
     assert "| ideal | nominal | 61.7 | -3 | -6 to -2 |" in text
     assert "| sum, x = +FS/2 | 64 | 64 | 64 | 64 |" in text
+    assert "| model's sum, x = -FS/2 | -64 | -64 | -64 | -64 |" in text
     assert "| 01 | +1/2 | 0111 | +64 |" in text
     assert "| tm_sel[1:0] | in | test fraction, asynchronous to clk |" in text
     assert "| int_rst | out | integrator reset |" in text

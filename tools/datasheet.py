@@ -133,8 +133,17 @@ MODEL_PARAMETERS = [
     ("ota1_noise_v", "OTA1 input noise in band, .noise estimate", "uV", 1e6),
 ]
 
-TM_FIGURES = [("sum_zero", "sum, x = 0"), ("sum_plus", "sum, x = +FS/2"), ("sum_minus", "sum, x = -FS/2"),
-              ("err_pct", "worst mean error (%FS)"), ("logic_passes", "tests passed by the logic")]
+TM_FIGURES = [
+    ("sum_zero", "sum, x = 0"),
+    ("sum_plus", "sum, x = +FS/2"),
+    ("sum_minus", "sum, x = -FS/2"),
+    ("err_pct", "worst mean error (%FS)"),
+    ("logic_passes", "tests passed by the logic"),
+    ("model_sum_zero", "model's sum, x = 0"),
+    ("model_sum_plus", "model's sum, x = +FS/2"),
+    ("model_sum_minus", "model's sum, x = -FS/2"),
+    ("match_pct", "model against transistors (%FS)"),
+]
 
 TYP_FIGURES = [("sndr_db", "SNDR", "dB"), ("ideal_sndr_db", "ideal loop on the same input", "dB"),
                ("power_mw", "power", "mW"), ("v1_peak_v", "v1 peak", "V"), ("v2_peak_v", "v2 peak", "V")]
@@ -644,7 +653,8 @@ together end a test with fail. The logic (`rtl/tm_ctrl.sv`) sits inside the top 
 
 {logic_ports(paths.root / "rtl" / "tm_ctrl.sv")}
 
-The tm bench runs each fraction on the whole modulator. Its sums in {main.label}:
+The tm bench runs each fraction on the whole modulator, and the model on the parameters of the same corner's
+block runs. Its sums in {main.label}:
 
 {tm_sums(main)}
 """
