@@ -83,6 +83,7 @@ SHORT = {
     "int1_track_sndr": "drawn int1 tracking SNDR, 9 MHz",
 }
 
+CONFIGURATIONS = {"runreso": "Modulator", "core": "Drawn core alone"}
 MODEL_ROWS = ("sndr_model", "sndr_model_stretch", "model_match")
 OPEN = ", open in `signoff/pending`"
 NETLIST_OF_BENCH = {"logic": "RTL", "flow": "routed"}
@@ -563,7 +564,8 @@ netlists (capacitance only) and every other block from its schematic. A figure o
 missed, and a row that the check could not measure gives signoff's reason.
 """]
     for run in checks:
-        parts.append(f"### {run.config.name}\n")
+        title = CONFIGURATIONS.get(run.config.name, run.config.name)
+        parts.append(f"### {title} (`signoff/{run.config.path.name}`)\n")
         parts.append(electrical(run, extra if run is checks[0] else {}) + "\n")
     image, source = plot(paths, "ota1_loop", "OTA1 loop gain")
     parts.append(f"""### OTA1 loop gain
