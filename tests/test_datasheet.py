@@ -370,3 +370,24 @@ def test_model_spectrum_takes_the_record_in_volts():
     y = plots.model_symbols(x, params.nominal("tt"))
     assert np.mean(y == loop.ideal(x)) > 0.99
     assert np.mean(plots.model_symbols(2 * x, params.nominal("tt")) == loop.ideal(x)) < 0.9
+
+
+def test_datasheet_takes_the_rows_that_make_typ_measured(project, tmp_path):
+    spec = project.build / "signoff" / "runreso-typ.sim.typ" / "spec"
+    (spec / "typ" / "tt").mkdir(parents=True)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\ntyp_sndr,tt,65.7083,dB,schematic\n")
+    write_figures(spec / "typ" / "tt", {"sndr_db": 65.7083, "ideal_sndr_db": 63.931, "power_mw": 1.759,
+                                        "v1_peak_v": 0.2532, "v2_peak_v": 0.3475})
+    out = tmp_path / "datasheet.md"
+    datasheet.write(project, out)
+    text = out.read_text()
+    assert "make typ in runreso-typ.sim.typ (commit not recorded)" in text
+    line = [line for line in text.splitlines() if line.startswith("| typ_sndr")][0]
+    assert "| 65.71 | not run | not run | not run |" in line
+    assert "met by make typ in runreso-typ.sim.typ (commit not recorded), outside the check" in line
+    assert "| ideal loop on the same input (dB) | 63.93 |" in text
+
+    (project.build / "typ").mkdir()
+    (project.build / "typ" / "commit").write_text("90a2761 clean\n")
+    datasheet.write(project, out)
+    assert "met by make typ on commit 90a2761, outside the check" in out.read_text()

@@ -162,7 +162,7 @@ class Paths:
         self.build = Path(build) if build else self.root / "build"
         self.commit = self.build / "check" / "commit"
         self.typ = Path(typ_folder) if typ_folder else self.build / "signoff" / "runreso-typ.sim.typ"
-        self.typ_commit = self.build / "typ" / "commit"
+        self.typ_commit = self.typ.parent.parent / "typ" / "commit"
         self.sndr = self.build / "sndr" / "sndr.csv"
 
     def configs(self):

@@ -102,7 +102,7 @@ def plot_spectrum(y_transistor, y_model, zero, source, path):
                       label=f"{label}, SNDR {sndr:.1f} dB")
     axes.axvline(BAND, color="0.6", linestyle="--", label="band edge")
     axes.axvline(zero, color="0.4", linestyle=":", label="NTF zero")
-    axes.set_ylim(-140, 10)
+    axes.set_ylim(-120, 10)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("amplitude (dBFS)")
     axes.set_title(f"typical record, {length} samples, Hann window")
