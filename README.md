@@ -51,15 +51,16 @@ Switch cells shared by the integrators and the summer are in `cir/sw.spice`.
 The rows are judged at tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C). OTA1 and
 int1 are simulated as drawn, from their extracted netlists (capacitance only), in every bench of both
 configurations. The other blocks are schematics of sg13_lv transistors with the kit's resistors and capacitors,
-so signoff's own table marks the rows of `signoff/runreso.toml` that hold them as schematic. The behavioural model
-is not built yet. The figures come from `.ci/run` in a clean clone of commit 948632f (both configurations side by
-side, 67 minutes on 8 cores), except typ and power (note 2).
+so signoff's own table marks the rows of `signoff/runreso.toml` that hold them as schematic. The model's rows take
+their parameters from block runs on the same cells. The figures come from `.ci/run` in a clean clone of commit
+44e6a2b (both configurations side by side, 35 minutes on 8 cores), except typ and power (note 2). The
+[datasheet](doc/datasheet.md) gives every figure of that check at every corner, with the model's and its plots.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | netlist | status |
 |---|---|---|---|---|---|---|---|
 | tm_mean, test-mode mean error (%FS) | 2.0 | 0.78 | 0.78 | 0.78 | 0.78 | extracted | met (note 1) |
-| typ_sndr, SNDR of the typ record (dB) | 54 | 63.3 | | | | schematic | met by make typ, outside the check (note 2) |
-| power, VDD and references (mW) | 2.0 | 1.716 | | | | schematic | met by make typ, outside the check (note 2) |
+| typ_sndr, SNDR of the typ record (dB) | 54 | 65.7 | | | | extracted | met by make typ, outside the check (note 2) |
+| power, VDD and references (mW) | 2.0 | 1.759 | | | | extracted | met by make typ, outside the check (note 2) |
 | ota1_gain, least gain over 0.6 Vpp at 1.08 V (dB) | 55 | 59.5 | 57.6 | 57.6 | 59.6 | extracted | met |
 | int1_settle, 0.1% settling, worse of two cases (ns) | 8.0 | 7.23 | 8.61 | 8.70 | 6.13 | extracted | missed at ss_cold and ss_hot, open (note 3) |
 | ota1_pm, differential phase margin (deg) | 60 | 71.7 | 72.6 | 72.3 | 69.1 | extracted | met |
@@ -78,14 +79,16 @@ side, 67 minutes on 8 cores), except typ and power (note 2).
 | bsw_bottom_min, lowest bootstrap bottom plate (V) | -0.2 | -0.094 | -0.175 | -0.116 | -0.074 | schematic | met (note 7) |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | RTL | met |
 | flow_routed, flow_setup, flow_hold | 0 | 0, 6.19 ns, 0.098 ns | | | | routed | met |
-| sndr_model, model_match | 58 dB, 1 %FS | | | | | model | model not built, open |
+| sndr_model, peak SNDR, worst of three dead zones (dB) | 58 | 59.86 | 60.34 | 59.75 | 59.64 | model | met (note 8) |
+| model_match, model against transistors in test mode (%FS) | 1.0 | 0.78 | 0 | 0 | 0.78 | model | met (note 1) |
 
-1. The check of commit 948632f: sums of +1, +64 and -63 at tt, 0, +63 and -63 at ss_cold and ss_hot, and 0, +64
-   and -63 at ff_cold, with the logic passing every test.
-2. `make typ` at tt on commit 90a2761, on the schematics and with bsw4's input device at 4 um: 63.3 dB against
-   63.1 dB for the ideal loop on the same record, v1 and v2 peaks of 0.298 and 0.291 V, and 1.716 mW (1.697 mW
-   from VDD). It took about 160 CPU-minutes, so typ stays outside the check. `make typ` now takes the drawn cells
-   too, and has not been run with them.
+1. The check of commit 44e6a2b: sums of +1, +64 and -63 at tt, 0, +63 and -63 at ss_cold and ss_hot, and 0, +64
+   and -63 at ff_cold, with the logic passing every test. The model's sums at the same corners are 0, +64 and -63
+   at tt and 0, +63 and -63 at the other three.
+2. `make typ` at tt on commit 228aacd, whose circuits the present commit keeps, with OTA1 and int1 as drawn:
+   65.7 dB against 63.9 dB for the ideal loop on the same record, v1 and v2 peaks of 0.253 and 0.347 V, and
+   1.759 mW (1.735 mW from VDD). It ran as one ngspice process for 65 minutes on an otherwise lightly loaded
+   machine, so typ stays outside the check.
 3. settle_ns counts from the 50% rise of p2 to the last exit from a 0.1% band of the step, with the final value
    read 0.2 ns before the 50% fall of p2. The bench servos the summer's input so that the decision before each
    step sits 25 mV or 3 mV past the lower threshold, whatever the integrators' levels. On the schematics the
@@ -98,6 +101,9 @@ side, 67 minutes on 8 cores), except typ and power (note 2).
 7. sw_ron simulates bsw and bsw4 alone, from their schematics. The in_track and sw_ron crossings of commit
    730e73a, whose switches the present commit keeps, are in `doc/crossings.md` (83.5 to 92.0 dB, bottom plate
    no lower than -0.167 V).
+8. The model bench of the same check. The worst case is the dead zone narrowed by three sigma at tt, ss_hot and
+   ff_cold and widened at ss_cold. `make sndr` on the same parameters (65536 samples) reads 59.99, 59.78, 59.19 and
+   59.42 dB. See the behavioural model below.
 
 The switch on-resistances printed by sw_ron at tt, ss_cold, ss_hot and ff_cold (commit 730e73a) are 0.56, 0.88,
 0.88 and 0.42 kohm for the input switch (bsw4), 0.61, 0.98, 0.96 and 0.45 kohm for the summer's input switch, and
@@ -159,6 +165,64 @@ end a test with fail.
 | int_rst | out | integrator reset |
 | done, pass, fail | out | test result |
 
+## Behavioural model
+
+The model in `model/` steps the loop equations above sample by sample, in volts (`model/loop.py`), with one
+function for each effect: the integrator pole that finite OTA gain leaves, int1's settling in p2 (slewing, then a
+single time constant over the window left after its delay), int2's settling, clipping of v1 and v2 at the swing
+each OTA holds, the thresholds referred to u, and kT/C noise of every sampling capacitor with OTA1's in-band noise,
+from a seeded generator. The gain error of finite gain is not added, because the measured b1, b2 and g already
+carry it. Capacitor ratio error is carried by the measured coefficients in the same way.
+
+The parameters come from block runs at the same corner (`model/blocks.py`), which the model bench and tm make for
+themselves through the cells that signoff supplies.
+
+| run | blocks | parameters |
+|---|---|---|
+| `bench/model_ring.spice` | int1, ota1, int2, ota2, clkgen, bias | a y = +1 kick in p2 of cycle 30 (b1_dac and int1's step: slew rate, delay, time constant, window), an x = +FS kick sampled in cycle 31 (b1, and int2's step), and a 38-cycle ring fitted by linear prediction while v2 stays under 90% of OTA2's clip level (g b2 = 2r - a1, which holds whether the ring oscillates or not) |
+| `bench/model_ota.spice` | ota1 or ota2, bias | DC gain at VCM in the servo of ota1_gain, the swing where the gain has fallen 20 dB from its peak (the clip level), and OTA1's input noise from .noise over 1 kHz to 1 MHz, beside a .noise of one rppd resistor against 4kTR |
+| `bench/model_summer.spice` | ffsum, quant, clkgen | both thresholds as the x at which the decision changes with v1 = v2 = 0, so referred to u, and the summer's gain d(qp - qn)/dx at the latch |
+| the cells' netlist | int1, int2, ffsum | the drawn capacitors, c1 = C1/C0, c2 = C2/C0 and g as drawn (Cg/Ci1) |
+
+The model bench writes the parameters to params.json in its run folder, prints each of them, and then sweeps a
+coherent tone (the odd bin nearest 234 kHz, 32768 samples after 256 warm-up samples, Hann window) from -12 dBFS in
+1 dB steps until the SNDR has fallen 10 dB under its peak. sndr_peak_db is the least of three peaks: the thresholds
+as measured, and the dead zone narrowed and widened by three sigma of its width. Each threshold may hold the
+quantizer row's 12 mV sigma at qp - qn, so the width's sigma is 17 mV there, and each threshold moves by
+3 x 17 mV / 2 divided by the summer's gain, about 0.15 V at u. The ideal loop is swept in the same way.
+
+The figures below come from the check of commit 44e6a2b (`.ci/run` in a clean clone).
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| sndr_peak_db, the worst case (dB) | 59.86 | 60.34 | 59.75 | 59.64 |
+| narrowed, nominal, widened (dB) | 59.86, 61.69, 60.30 | 60.36, 61.86, 60.34 | 59.75, 61.26, 60.53 | 59.64, 61.45, 60.30 |
+| amplitude of the worst case's peak (dBFS) | -1 | -2 | -7 | -6 |
+| v2's peak there (V) | 0.663 | 0.573 | 0.266 | 0.302 |
+| overload, 10 dB under the peak (dBFS) | 0 | 0 | 0 | 0 |
+| g measured (f0) | 0.00756 (663 kHz) | 0.00724 (648 kHz) | 0.00738 (655 kHz) | 0.00779 (673 kHz) |
+| OTA1 and OTA2 gain (dB) | 64.8, 74.0 | 58.9, 67.1 | 61.5, 69.0 | 66.4, 77.0 |
+| int1's time constant, slew rate, delay | 0.91 ns, 0.24 V/ns, 1.15 ns | 0.89 ns, 0.16 V/ns, 1.55 ns | 1.00 ns, 0.17 V/ns, 1.65 ns | 0.90 ns, 0.28 V/ns, 0.87 ns |
+| v1 and v2 clip levels (V) | 0.61, 0.66 | 0.54, 0.57 | 0.46, 0.47 | 0.63, 0.72 |
+| thresholds at u (V) | +0.371, -0.375 | +0.363, -0.367 | +0.363, -0.367 | +0.379, -0.383 |
+| noise in the band, estimate (uV rms, SNR at the peak) | 41.6, 77.6 dB | 36.9, 77.6 dB | 48.0, 70.3 dB | 36.1, 73.8 dB |
+| test-mode sums, model (transistors) | 0, +64, -63 (+1, +64, -63) | 0, +63, -63 (0, +63, -63) | 0, +63, -63 (0, +63, -63) | 0, +63, -63 (0, +64, -63) |
+| model_match (%FS) | 0.78 | 0 | 0 | 0.78 |
+
+The ideal loop reads 60.55, 61.83 and 61.22 dB for the narrowed, nominal and widened cases with the same
+estimator. The drawn g is 0.005705 against 0.005733 from the closed form (with the measured b2 at tt), which
+costs 1.5e-6 dB on the linear loop's noise-transfer function. On the simulated loops the loss is below what one
+record resolves: -0.19 dB for the ideal loop and 0.03 to 0.12 dB for the model at tt, ss_cold and ss_hot (the
+mean over 16 tone phases 4 dB under overload, closed-form g against measured g). At ff_cold the model loses
+0.66 dB, since the measured g is 36% high there. The measured g is 27 to 36% above the drawn ratio at every
+corner, from the wiring that the drawing puts in parallel with Cg, the same fault that res_ring_f0 reports. The
+leakage of 55 dB OTA gain fills the notch at f0 but costs tenths of a dB, and several dB only at ten times g.
+
+`make sndr` repeats the sweep with 65536 samples from -40 dBFS to overload at every corner, from the parameter files
+of the last check, into build/sndr/sndr.csv and `doc/sndr.png`. The model's tests (`tests/test_model.py`) cover the
+zeros at f0, the ideal SQNR at a gain of 1e9, leakage, a dead band from an offset, clipping, settling, a negative
+g, the worst of the three cases and a garbled parameter file.
+
 ## Set-up
 
 The project needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with its d_cosim support, Icarus Verilog,
@@ -166,12 +230,15 @@ OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with numpy, scipy, matplotlib,
 Python with KLayout's module in `PYTHON_EXE` (for the kit's PCells), and the
 sign-off command `signoff`. `signoff` is the project's sign-off: only a last line of `SIGNOFF PASS` is signed off.
 
-    make typ        # the whole modulator in normal mode at typical, about 160 CPU-minutes
+    make typ        # the whole modulator in normal mode at typical, one ngspice process of about an hour
     make layout     # draws ota1 and int1 into build/layout
     make netlists   # Magic's netlists of ota1 and int1 with each device's fingers merged, for the main configuration
     make extract    # signoff run signoff/core.toml: DRC, LVS, extraction and the rows on the drawn cells
     make crossings  # the shortest bench of each block at the crossings of the ranges, into doc/crossings.md
     make check      # unit tests, then signoff run on every configuration in signoff/, side by side
+    make model      # the model's tests, then its bench at tt
+    make sndr       # the model's long records at every corner, from the parameters of the last check
+    make datasheet  # doc/datasheet.md and its plots, from the last check, make sndr and make typ
 
 `make tables` sweeps the sg13_lv devices at the four corners into `tables/` and sizes the OTA and bias devices
 from them into `doc/sizing.md`. `.ci/run` installs the Python packages into `build/venv`, builds the logic, runs
@@ -217,14 +284,15 @@ the tm runs measure 6.6 s of CPU per cycle at tt (about 390 transistors). Device
 
 ngspice cuts trtol from 7 to 1 for the XSPICE bridges and the co-simulated logic, which roughly doubles the time
 points. Restoring it with `set xtrtol=7` stopped whole-modulator runs with "Timestep too small" where the summer's
-reset rises, a Newton failure on a step that carries the whole reset. Holding the step to 0.2 ns lets them
-complete at about two thirds of the CPU, but that setting has not passed its SNDR test on the whole typ record,
-so every run keeps trtol = 1 (see the design failures). typ then takes about 160 CPU-minutes at tt (8.8 s a cycle),
-so it runs by `make typ` from `signoff/long/typ.toml`.
+reset rises, a Newton failure on a step that carries the whole reset. Holding the step to 0.2 ns lets them complete
+at about two thirds of the CPU, but that setting has not passed its SNDR test on the whole typ record, so every run
+keeps trtol = 1 (see the design failures). typ took about 160 CPU-minutes at tt (8.8 s a cycle) on the schematics
+under load, and 65 minutes (3.6 s a cycle) as one process with the drawn cells on a lightly loaded machine, so it
+runs by `make typ` from `signoff/long/typ.toml`.
 
 | bench | CPU at one corner |
 |---|---|
-| typ | about 160 min (1093 cycles, schematics), outside the check |
+| typ | 65 min as one process on a lightly loaded machine (1093 cycles, drawn cells, commit 228aacd); about 160 CPU-minutes under load on the schematics earlier; outside the check |
 | tm | over 25 min for each of its three parallel processes with the drawn cells (18 to 20 min on the schematics), and the model's block runs |
 | in_track | 15 to 17 min with the drawn cells, its step held to 0.1 ns |
 | res_ring | about 10 min |
@@ -237,9 +305,10 @@ so it runs by `make typ` from `signoff/long/typ.toml`.
 
 Magic's netlists list every finger as a transistor, 341 in OTA1 and 228 in int1, which doubled the CPU of a
 bench. `layout/merge.py` folds the fingers of each device back into one instance with m set to their count, so
-the drawn cells cost about what their schematics do, plus their wiring capacitors. The check of commit 948632f on a clean clone
-(`.ci/run`, both configurations side by side) took 67 minutes on 8 cores, against 70 minutes for commit bf79a2b on
-the schematics.
+the drawn cells cost about what their schematics do, plus their wiring capacitors. The check of commit 44e6a2b on a
+clean clone (`.ci/run`, both configurations side by side, with the model bench and tm's block runs) took 35 minutes
+on 8 cores, with no other simulation running. Earlier checks took 67 minutes for commit 948632f and 70 minutes for commit
+bf79a2b; what the machine carried beside them is not recorded, and the difference was not investigated.
 
 ## References
 
