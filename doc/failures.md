@@ -444,9 +444,10 @@ Each entry is a failure met while designing, with its cause and its fix.
   which counts as a crash and not as a caught fault. The zero frequency now reads 0 where g b2 is negative, and the
   ring's g comes from 2r - a1 of the linear prediction, which holds whether the ring oscillates or not.
 - **A short ring read g 2% under res_ring.** The first model ring fitted 25 cycles after the kicks and read a
-  growing ring at ss_cold (decay -0.21% a cycle) and g = 0.00719 against 0.00735 from res_ring's 654.9 kHz. It now rings for 38 cycles and fits while v2 stays under 90% of
-  OTA2's clip level, which reads g within 1.5% of res_ring's f0 at ss_cold and ss_hot. The model does not report
-  the decay of its short ring, which res_ring measures.
+  growing ring at ss_cold (decay -0.21% a cycle) and g = 0.00719 against 0.00735 from res_ring's 654.9 kHz. It now
+  rings for 38 cycles and fits while v2 stays under 90% of OTA2's clip level, which reads g within 1.5% of
+  res_ring's f0 at ss_cold and ss_hot. The model does not report the decay of its short ring, which res_ring
+  measures.
 - **The model package hidden in pytest.** The cocotb bench's cycle model (tests/logic/model.py) shadowed the model
   package once pytest collected tests/. tests/conftest.py keeps pytest out of tests/logic, which holds no pytest
   tests.
