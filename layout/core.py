@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -571,8 +572,11 @@ def main():
     request["ptap1_tap"] = ("ptap1", {"w": "1u", "l": "1u"})
     (BUILD / "pcells.json").write_text(json.dumps(request, indent=1))
     python = os.environ.get("PYTHON_EXE") or sys.exit("PYTHON_EXE must name a python with the klayout module")
-    subprocess.run([python, __file__, "--pcells", str(BUILD / "pcells.json"), str(BUILD / "pcells.gds")],
-                   check=True)
+    # The kit's pcell library writes and deletes fixed names in the temporary folder as it loads, so two
+    # layout runs at once (the planted faults' builds) break each other unless each has its own folder.
+    with tempfile.TemporaryDirectory() as scratch:
+        subprocess.run([python, __file__, "--pcells", str(BUILD / "pcells.json"), str(BUILD / "pcells.gds")],
+                       check=True, env={**os.environ, "TMPDIR": scratch})
     pcells = gdstk.read_gds(str(BUILD / "pcells.gds"), unit=1e-6)
     library = {cell.name: cell for cell in pcells.cells}
     Device.taps = library

@@ -436,6 +436,12 @@ Each entry is a failure met while designing, with its cause and its fix.
   so the two sides see different switch junctions. That would explain why an distorts more, but it was not tested.
   The outputs' common mode sits at 0.43 V at ss_hot and 0.40 V at ss_cold, against 0.55 V for vcm. Both slow corners
   are open.
+- **Two layout runs at once broke each other.** With the resonator fault beside the cascode fault, signoff built
+  both patched copies at the same time, and one build stopped in the kit's pcell library, which writes and deletes
+  fixed file names in the temporary folder while it loads (FileNotFoundError for /tmp/bondpad_code_pre.py). The
+  check of commit 74233e8 failed on it, where the check of 44e6a2b, with the same two faults, had passed.
+  layout/core.py now gives the pcell run a temporary folder of its own, and the drawn cells come out with the same
+  polygons, labels and references.
 
 ## Behavioural model
 
