@@ -31,12 +31,10 @@ def transfer(parameters, frequencies):
 
 
 def ntf_zero(parameters):
-    """Frequency of the NTF zeros, the roots of (z - 1)^2 + g b2 z, which must lie on the unit circle."""
-    roots = np.roots([1.0, parameters.g * parameters.b2 - 2.0, 1.0])
-    upper = roots[roots.imag > 0]
-    if len(upper) != 1 or abs(abs(upper[0]) - 1) > 1e-9:
+    """Frequency of the NTF zeros, which lie on the unit circle only for 0 < g b2 < 4."""
+    if not 0 < parameters.g * parameters.b2 < 4:
         raise RunError(f"g b2 = {parameters.g * parameters.b2:g} puts no NTF zero on the unit circle")
-    return float(np.angle(upper[0])) * SAMPLE_RATE / (2 * np.pi)
+    return float(loop.zero_frequency(parameters.g, parameters.b2, SAMPLE_RATE))
 
 
 def save(figure, path, source):

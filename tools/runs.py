@@ -6,8 +6,9 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from meas import probe
+
 ROOT = Path(__file__).resolve().parent.parent
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 EXTRACTED = re.compile(r"^\* (\w+), extracted by", re.MULTILINE)
 HEADER = ["row", "where", "value", "unit", "netlist"]
 
@@ -280,7 +281,7 @@ def figures(folder):
         raise RunError(f"{folder}: no log, so the bench did not run there")
     found = {}
     for log in logs:
-        for name, text in FIGURE.findall(log.read_text(errors="replace")):
+        for name, text in probe.FIGURE.findall(log.read_text(errors="replace")):
             try:
                 value = float(text)
             except ValueError:
