@@ -7,8 +7,9 @@ xmain2 in gate out2 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmain3 in gate out3 vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * boost capacitor, charged to vdd while off
-* 218 ff lifts four gates at least as far as the single-gate bsw at ss_cold
-xcb top bot cap_cmim w=12u l=12u
+* 22 um (0.73 pf) holds the gate 0.95 v over the plate at ss_cold with the drawn wiring of the gate,
+* top and bottom plates and cs1 plates and with the well below. 12 um gave 0.74 v there.
+xcb top bot cap_cmim w=22u l=22u
 xmtop vdd gate top top sg13_lv_pmos w=16u l=0.13u ng=8
 xmbot bot clkb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
@@ -23,5 +24,10 @@ xmctlp ctl clkb bot vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 * gate discharge through a cascode into the bottom plate
 xmprot gate vdd mid vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmoff mid clkb bot vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* xmtop and xmpass sit in one n-well on the top plate. Neither PSP nor Magic's deck models its
+* junction to the substrate, so the kit's well diode stands for it. 15 x 3.6 um holds both devices
+* side by side with a tap at each end (26 fF at 0 V, 18 fF at 1.5 V).
+xwell top vss ddnwpsub w=15u l=3.6u
 
 .ends bsw4
