@@ -37,6 +37,9 @@ ROUTING = {"int1": {"quiet": r"s[pn]|g[pn]|cg[pn]|v1[pn]|vin[pn]|a[pn]\d|xdac_b[
                     "inner": r"g[pn]|v1[pn]|s[pn]", "wide": r"g[pn]|v1[pn]|s[pn]"}}
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim"}
+# The kit's well diode stands in the schematic for an n-well on a signal node, whose junction Magic
+# does not extract. It is no device of its own in the drawing.
+WELL_DIODES = {"ddnwpsub": "well"}
 
 
 def value(text):
@@ -80,8 +83,8 @@ def flatten(subckts, cell, prefix="", nets=None):
         model = pins.pop()
         local = [nets.get(pin, prefix + pin) for pin in pins]
         name = prefix + words[0]
-        if model in MODELS:
-            devices.append({"name": name, "kind": MODELS[model], "pins": local,
+        if model in MODELS or model in WELL_DIODES:
+            devices.append({"name": name, "kind": MODELS.get(model) or WELL_DIODES[model], "pins": local,
                             "w": params["w"], "l": params["l"], "ng": int(params.get("ng", 1))})
         else:
             inner = dict(zip(subckts[model]["ports"], local))
@@ -561,7 +564,7 @@ def main():
     for name in ("ota1", "int1"):
         read_subckts(ROOT / "cir" / f"{name}.spice", subckts)
     plans = {"ota1": ota1_plan, "int1": int1_plan}
-    jobs = {name: (flatten(subckts, name), plan) for name, plan in plans.items()}
+    jobs = {name: ([d for d in flatten(subckts, name) if d["kind"] != "well"], plan) for name, plan in plans.items()}
     jobs = {name: (devices, plan(devices)) for name, (devices, plan) in jobs.items()}
 
     # one klayout run makes every pcell the cells use

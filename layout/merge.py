@@ -4,7 +4,8 @@ Magic writes every finger of a drawn device as a transistor of its own, which do
 bench. Fingers on the same gate, bulk and pair of channel nets, with the same model, width and
 length, become one instance with m set to their count. Their junction areas and perimeters are
 averaged, so m times each gives the same total as the fingers. Wiring capacitors are kept as Magic
-wrote them.
+wrote them. The well diodes of the cell's schematic are added before the end of the cell, since Magic
+extracts no well junction.
 
     python3 layout/merge.py build/extracted/int1.spice build/extracted/int1.merged.spice
 """
@@ -12,14 +13,21 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from layout.core import value  # noqa: E402
+from layout.core import ROOT, flatten, read_subckts, value  # noqa: E402
 from meas.probe import logical_lines  # noqa: E402
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 JUNCTION = ("ad", "as", "pd", "ps")
 
 
-def merge(text):
+def well_diodes(cell, schematic):
+    """Instance lines for the well diodes of a schematic cell, on the nets named as Magic names them."""
+    devices = flatten(read_subckts(schematic), cell)
+    return [f"Xwell{k} {' '.join(d['pins'])} ddnwpsub w={d['w']} l={d['l']}"
+            for k, d in enumerate(d for d in devices if d["kind"] == "well")]
+
+
+def merge(text, wells=()):
     out = []
     groups = {}
     order = []
@@ -53,6 +61,9 @@ def merge(text):
         junction = " ".join(f"{k}={sum(f[k] for f in fingers) / count:.6g}" for k in JUNCTION)
         out[index] = (f"Xm{index} {drain} {gate} {source} {bulk} {model} w={width} l={length} {junction} "
                       f"m={count} pre_layout=0")
+    if wells:
+        end = max(k for k, line in enumerate(out) if line.lower().startswith(".ends"))
+        out[end:end] = list(wells)
     return "\n".join(out) + "\n"
 
 
@@ -61,11 +72,13 @@ def main():
         sys.exit("usage: merge.py EXTRACTED MERGED")
     source, target = map(Path, sys.argv[1:])
     text = source.read_text()
-    merged = merge(text)
+    cell = source.name.split(".")[0]
+    merged = merge(text, well_diodes(cell, ROOT / "cir" / f"{cell}.spice"))
     before = sum(1 for line in logical_lines(text) if len(line.split()) > 5 and line.split()[5] in MOS)
     after = sum(1 for line in merged.splitlines() if len(line.split()) > 5 and line.split()[5] in MOS)
     target.write_text(merged)
-    print(f"{source.name}: {before} fingers merged into {after} transistors")
+    wells = merged.count(" ddnwpsub ")
+    print(f"{source.name}: {before} fingers merged into {after} transistors, {wells} well diodes added")
 
 
 if __name__ == "__main__":
