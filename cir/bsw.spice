@@ -4,7 +4,8 @@
 xmain in gate out vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * boost capacitor, charged to vdd while off
-* 9 um brings the boost back to 0.89 v at ss_cold with the well below, where 7 um gave 0.80 v
+* 9 um brings the boost back to 0.89 v at ss_cold with the well below, where 7 um gave about 0.8 v.
+* the summer is not drawn, so no wiring is added here beyond the bottom-plate estimate.
 xcb top bot cap_cmim w=9u l=9u
 xmtop vdd gate top top sg13_lv_pmos w=4u l=0.13u ng=2
 xmbot bot clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -26,7 +27,8 @@ xmoff mid clkb bot vss sg13_lv_nmos w=1u l=0.13u ng=1
 cb_bot bot vss 6.1f
 
 * one n-well under xmtop and xmpass on the top plate, with the kit's well diode for its junction,
-* which PSP leaves out. 11.5 x 3.6 um holds both devices with a tap at each end.
-xwell top vss ddnwpsub w=11.5u l=3.6u
+* which PSP leaves out. 11.5 x 3.6 um holds both devices with a tap at each end. The isolbox's inner
+* p-well sits on the n-well, as in bsw4.
+xwell top top vss isolbox w=11.5u l=3.6u
 
 .ends bsw

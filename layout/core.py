@@ -37,9 +37,9 @@ ROUTING = {"int1": {"quiet": r"s[pn]|g[pn]|cg[pn]|v1[pn]|vin[pn]|a[pn]\d|xdac_b[
                     "inner": r"g[pn]|v1[pn]|s[pn]", "wide": r"g[pn]|v1[pn]|s[pn]"}}
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim"}
-# The kit's well diode stands in the schematic for an n-well on a signal node, whose junction Magic
-# does not extract. It is no device of its own in the drawing.
-WELL_DIODES = {"ddnwpsub": "well"}
+# The kit's well diode, as an isolbox, stands in the schematic for an n-well on a signal node, whose
+# junction Magic does not extract. It is no device of its own in the drawing.
+WELL_DIODES = {"isolbox": "well"}
 
 
 def value(text):

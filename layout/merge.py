@@ -23,7 +23,7 @@ JUNCTION = ("ad", "as", "pd", "ps")
 def well_diodes(cell, schematic):
     """Instance lines for the well diodes of a schematic cell, on the nets named as Magic names them."""
     devices = flatten(read_subckts(schematic), cell)
-    return [f"Xwell{k} {' '.join(d['pins'])} ddnwpsub w={d['w']} l={d['l']}"
+    return [f"Xwell{k} {' '.join(d['pins'])} isolbox w={d['w']} l={d['l']}"
             for k, d in enumerate(d for d in devices if d["kind"] == "well")]
 
 
@@ -77,7 +77,7 @@ def main():
     before = sum(1 for line in logical_lines(text) if len(line.split()) > 5 and line.split()[5] in MOS)
     after = sum(1 for line in merged.splitlines() if len(line.split()) > 5 and line.split()[5] in MOS)
     target.write_text(merged)
-    wells = merged.count(" ddnwpsub ")
+    wells = merged.count(" isolbox ")
     print(f"{source.name}: {before} fingers merged into {after} transistors, {wells} well diodes added")
 
 

@@ -48,12 +48,12 @@ def test_unknown_parameter_fails():
 
 
 def test_well_diodes_go_inside_the_cell():
-    lines = merge.merge(NETLIST, ["Xwell0 a vss ddnwpsub w=15u l=3.6u"]).splitlines()
-    assert lines[-2] == "Xwell0 a vss ddnwpsub w=15u l=3.6u"
+    lines = merge.merge(NETLIST, ["Xwell0 a a vss isolbox w=15u l=3.6u"]).splitlines()
+    assert lines[-2] == "Xwell0 a a vss isolbox w=15u l=3.6u"
     assert lines[-1] == ".ends cell"
 
 
 def test_int1_schematic_gives_one_well_diode_a_side():
     wells = merge.well_diodes("int1", ROOT / "cir" / "int1.spice")
-    assert sorted(line.split()[1:3] for line in wells) == [["xbn_top", "vss"], ["xbp_top", "vss"]]
-    assert all(line.split()[3] == "ddnwpsub" for line in wells)
+    assert sorted(line.split()[1:4] for line in wells) == [["xbn_top", "xbn_top", "vss"], ["xbp_top", "xbp_top", "vss"]]
+    assert all(line.split()[4] == "isolbox" for line in wells)
