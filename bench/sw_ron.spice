@@ -55,30 +55,31 @@ rleak2 out2 vss 1g
 rleak3 out3 vss 1g
 ibsw4 out3 vss pulse(0 10u {tclk0+1n} 100p 100p 7.8n {tper})
 
-* Wiring of the drawn bsw4, from Magic's capacitance extraction of int1 at commit e08a9f2
-* (build/extracted/int1.merged.spice, p side: xbp_gate, xbp_top, xbp_bot and ap0 to ap3). Couplings
-* between these nets and to ctl, mid and the input stay couplings, and the rest goes to ground.
-cwg1 xbsw4.gate vin 8.73f
-cwg2 xbsw4.gate xbsw4.top 5.31f
-cwg3 xbsw4.gate xbsw4.bot 2.57f
-cwg4 xbsw4.gate xbsw4.mid 3.04f
-cwg5 xbsw4.gate xbsw4.ctl 1.73f
-cwg6 xbsw4.gate vss 15.69f
-cwt1 xbsw4.top xbsw4.bot 3.45f
-cwt2 xbsw4.top xbsw4.ctl 1.25f
-cwt3 xbsw4.top vss 10.86f
-cwb1 xbsw4.bot xbsw4.ctl 7.73f
-cwb2 xbsw4.bot vin 2.42f
-cwb3 xbsw4.bot xbsw4.mid 2.27f
-cwb4 xbsw4.bot vss 14.30f
-cwp0 out0 vin 4.16f
-cwp1 out1 vin 4.15f
-cwp2 out2 vin 4.15f
-cwp3 out3 vin 4.15f
-cwq0 out0 vss 79.07f
-cwq1 out1 vss 79.20f
-cwq2 out2 vss 81.39f
-cwq3 out3 vss 86.40f
+* Wiring of the drawn bsw4 as layout/core.py draws it with these sizes, from Magic's capacitance
+* extraction of int1 (build/extracted/int1.merged.spice, p side: xbp_gate, xbp_top, xbp_bot and ap0 to
+* ap3). Couplings between these nets and to ctl, mid and the input stay couplings, and the rest goes to
+* ground.
+cwg1 xbsw4.gate vin 13.59f
+cwg2 xbsw4.gate xbsw4.top 7.02f
+cwg3 xbsw4.gate xbsw4.bot 3.78f
+cwg4 xbsw4.gate xbsw4.mid 4.25f
+cwg5 xbsw4.gate xbsw4.ctl 2.95f
+cwg6 xbsw4.gate vss 20.98f
+cwt1 xbsw4.top xbsw4.bot 4.47f
+cwt2 xbsw4.top xbsw4.ctl 1.76f
+cwt3 xbsw4.top vss 15.50f
+cwb1 xbsw4.bot vin 3.63f
+cwb2 xbsw4.bot xbsw4.mid 3.48f
+cwb3 xbsw4.bot xbsw4.ctl 10.78f
+cwb4 xbsw4.bot vss 23.24f
+cwp01 out0 vin 5.44f
+cwp02 out0 vss 80.91f
+cwp11 out1 vin 5.39f
+cwp12 out1 vss 80.21f
+cwp21 out2 vin 5.37f
+cwp22 out2 vss 82.40f
+cwp31 out3 vin 5.37f
+cwp32 out3 vss 87.36f
 
 * static switches, each with an unloaded twin
 xcmia vcmi cmia vdd vss swvcmi
@@ -235,14 +236,14 @@ else
   echo sw_ron: a measurement failed, no figures printed
 end
 
-* gate-to-plate record for the boost figures
-linearize cks cksb xbswa.gate xbswb.gate xbsw4.gate outa outb out0 out1 out2 out3
+* gate, plate and input record for the boost and turn-off figures
+linearize cks cksb vin xbswa.gate xbswb.gate xbsw4.gate outa outb out0 out1 out2 out3
 let gate_a = v(xbswa.gate)
 let gate_b = v(xbswb.gate)
 let gate4 = v(xbsw4.gate)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata boost.txt cks cksb gate_a gate_b gate4 outa outb out0 out1 out2 out3
+wrdata boost.txt cks cksb vin gate_a gate_b gate4 outa outb out0 out1 out2 out3
 .endc
 .end

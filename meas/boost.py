@@ -11,6 +11,9 @@ FIRST_PHASES = 2
 LEAST_PHASES = 8
 # the gate counts as risen once the drive is this close to its level at the end of the phase
 RISEN_V = 0.01
+# the main switch counts as open once its gate is this far above its input, under its threshold at
+# every corner
+OPEN_V = 0.3
 
 
 def phases(time, clock, clock_off, vdd, skip=FIRST_PHASES):
@@ -42,21 +45,41 @@ def least_boost(gate, plate, spans):
     return least
 
 
+def turn_off(time, clock, clock_off, gate, source, vdd, skip=FIRST_PHASES):
+    """Longest time from the complement's rise through vdd/2 to the gate's fall to OPEN_V above the
+    switch's input, over every turn-off that another sampling phase follows."""
+    offs = np.nonzero((clock_off[:-1] < vdd / 2) & (clock_off[1:] >= vdd / 2))[0] + 1
+    ons = np.nonzero((clock[:-1] < vdd / 2) & (clock[1:] >= vdd / 2))[0] + 1
+    turns = [(off, ons[ons > off][0]) for off in offs[skip:] if np.any(ons > off)]
+    if len(turns) < LEAST_PHASES:
+        raise record.RecordError(f"only {len(turns)} turn-offs in the record")
+    longest = 0.0
+    for off, on in turns:
+        open_ = np.nonzero(gate[off:on] - source[off:on] < OPEN_V)[0]
+        if not len(open_):
+            raise record.RecordError(f"the gate stays over its input after the turn-off at {time[off]:.4g} s")
+        longest = max(longest, time[off + open_[0]] - time[off])
+    return longest
+
+
 def analyse(columns, vdd):
     time = record.column(columns, "time")
     spans = phases(time, record.column(columns, "cks"), record.column(columns, "cksb"), vdd)
     figures = {}
     for switch, pairs in SWITCHES.items():
-        figures[switch] = min(least_boost(record.column(columns, gate), record.column(columns, plate), spans)
-                              for gate, plate in pairs)
+        figures[f"boost_{switch}_v"] = min(least_boost(record.column(columns, gate), record.column(columns, plate), spans)
+                                           for gate, plate in pairs)
+        figures[f"off_{switch}_ns"] = 1e9 * max(turn_off(time, record.column(columns, "cks"), record.column(columns, "cksb"),
+                                                         record.column(columns, gate), record.column(columns, "vin"), vdd)
+                                                for gate in {gate for gate, _ in pairs})
     return figures
 
 
 def main():
     columns = record.read_wrdata(record.run_folder() / "boost.txt")
     figures = analyse(columns, record.supply())
-    for switch, value in figures.items():
-        record.emit(f"boost_{switch}_v", value)
+    for name, value in figures.items():
+        record.emit(name, value)
 
 
 if __name__ == "__main__":

@@ -9,12 +9,13 @@ STEP = 20e-12
 PLATE = 0.55
 
 
-def synthetic(levels, cycles=12, dips=None, overshoot=0.0):
+def synthetic(levels, cycles=12, dips=None, overshoot=0.0, late=None):
     """A record with each plate held at its level under its gate through each high phase of cks.
 
-    levels maps each gate-plate pair to its level, and dips maps (pair, cycle) to a dip in the middle
-    of that phase."""
+    levels maps each gate-plate pair to its level, dips maps (pair, cycle) to a dip in the middle
+    of that phase, and late maps (gate, cycle) to a delay of that gate's fall."""
     dips = dips or {}
+    late = late or {}
     time = np.arange(0, cycles * PERIOD, STEP)
     cycle = np.floor(time / PERIOD).astype(int)
     phase = time - cycle * PERIOD
@@ -24,10 +25,14 @@ def synthetic(levels, cycles=12, dips=None, overshoot=0.0):
         "cks": np.where(high, VDD, 0.0),
         # the complement starts to rise 0.2 ns before the clock falls
         "cksb": np.where((phase >= PERIOD / 2 - 0.2e-9) | (phase < 0.1e-9), VDD, 0.0),
+        "vin": np.full_like(time, PLATE),
     }
     rise = 1 - np.exp(-phase / 0.3e-9) + overshoot * (phase / 0.3e-9) * np.exp(1 - phase / 0.3e-9)
     for gate, _ in levels:
         columns[gate] = np.where(high, PLATE + rise, 0.0)
+    for (gate, number), delay in late.items():
+        held = (cycle == number) & ~high & (phase < PERIOD / 2 + delay)
+        columns[gate] = np.where(held, PLATE + 1.0, columns[gate])
     for (gate, plate), level in levels.items():
         drive = level * rise
         for (pair, number), depth in dips.items():
@@ -37,10 +42,9 @@ def synthetic(levels, cycles=12, dips=None, overshoot=0.0):
     return columns
 
 
-def levels(bsw=0.9, bsw4=0.95, **others):
-    found = {("gate_a", "outa"): bsw, ("gate_b", "outb"): bsw, ("gate4", "out0"): bsw4}
-    found.update({("gate4", f"out{k}"): bsw4 for k in range(1, 4)})
-    found.update(others)
+def levels(bsw=0.9, bsw4=0.95):
+    found = {("gate_a", "outa"): bsw, ("gate_b", "outb"): bsw}
+    found.update({("gate4", f"out{k}"): bsw4 for k in range(4)})
     return found
 
 
@@ -51,25 +55,25 @@ def risen(level):
 
 def test_known_levels():
     figures = boost.analyse(synthetic(levels(0.9, 0.95)), VDD)
-    assert figures["bsw"] == risen(0.9)
-    assert figures["bsw4"] == risen(0.95)
+    assert figures["boost_bsw_v"] == risen(0.9)
+    assert figures["boost_bsw4_v"] == risen(0.95)
 
 
 def test_half_the_boost_reads_half():
     figures = boost.analyse(synthetic(levels(0.45, 0.475)), VDD)
-    assert figures["bsw"] == risen(0.45)
-    assert figures["bsw4"] == risen(0.475)
+    assert figures["boost_bsw_v"] == risen(0.45)
+    assert figures["boost_bsw4_v"] == risen(0.475)
 
 
 def test_overshoot_on_the_rise_is_not_the_figure():
     figures = boost.analyse(synthetic(levels(0.9, 0.95), overshoot=0.15), VDD)
-    assert figures["bsw4"] == risen(0.95)
+    assert figures["boost_bsw4_v"] == risen(0.95)
 
 
 def test_dip_inside_the_phase_is_caught_in_either_phase_and_plate():
     for pair, number in ((("gate4", "out0"), 4), (("gate4", "out3"), 9)):
         figures = boost.analyse(synthetic(levels(0.9, 0.95), dips={(pair, number): 0.1}), VDD)
-        assert figures["bsw4"] == pytest.approx(0.85, abs=2e-3)
+        assert figures["boost_bsw4_v"] == pytest.approx(0.85, abs=2e-3)
 
 
 def test_lower_switch_of_a_pair_wins_in_both_orders():
@@ -77,14 +81,38 @@ def test_lower_switch_of_a_pair_wins_in_both_orders():
         record_levels = levels(0.9, 0.95)
         record_levels[("gate_a", "outa")] = first
         record_levels[("gate_b", "outb")] = second
-        assert boost.analyse(synthetic(record_levels), VDD)["bsw"] == risen(0.8)
+        assert boost.analyse(synthetic(record_levels), VDD)["boost_bsw_v"] == risen(0.8)
+
+
+def test_turn_off_counts_from_the_complement():
+    figures = boost.analyse(synthetic(levels()), VDD)
+    # the synthetic gates fall as cks falls, 0.2 ns after cksb rises
+    assert figures["off_bsw4_ns"] == pytest.approx(0.2, abs=0.03)
+    assert figures["off_bsw_ns"] == pytest.approx(0.2, abs=0.03)
+
+
+def test_latest_turn_off_wins_in_either_order():
+    for early, later in ((3, 8), (8, 3)):
+        late = {("gate4", early): 0.5e-9, ("gate4", later): 2.0e-9}
+        figures = boost.analyse(synthetic(levels(), late=late), VDD)
+        assert figures["off_bsw4_ns"] == pytest.approx(2.2, abs=0.03)
+        assert figures["off_bsw_ns"] == pytest.approx(0.2, abs=0.03)
+    late = {("gate_a", 5): 1.0e-9, ("gate_b", 6): 1.5e-9}
+    assert boost.analyse(synthetic(levels(), late=late), VDD)["off_bsw_ns"] == pytest.approx(1.7, abs=0.03)
+
+
+def test_gate_that_never_falls_fails():
+    columns = synthetic(levels())
+    columns["gate4"] = np.full_like(columns["gate4"], PLATE + 1.0)
+    with pytest.raises(record.RecordError):
+        boost.analyse(columns, VDD)
 
 
 def test_swapped_clock_reads_the_off_phase():
     columns = synthetic(levels(0.9, 0.95))
     columns["cks"], columns["cksb"] = columns["cksb"], columns["cks"]
     figures = boost.analyse(columns, VDD)
-    assert figures["bsw4"] < 0
+    assert figures["boost_bsw4_v"] < 0
 
 
 def test_swapped_sign_reads_negative():
