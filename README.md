@@ -98,7 +98,8 @@ their parameters from block runs on the same cells. The figures come from `.ci/r
    on each side.
 6. int1_track is a 16-sample copy of in_track at 9 MHz in `signoff/core.toml`, on Magic's own netlists. On the
    schematics in_track reads 85.4, 83.6, 84.1 and 81.7 dB (signoff sim on commit 730e73a).
-7. sw_ron simulates bsw and bsw4 alone, from their schematics. The in_track and sw_ron crossings of commit
+7. sw_ron simulates bsw and bsw4 alone, from their schematics, with bsw4's wiring as layout/core.py draws it
+   added as capacitors. The in_track and sw_ron crossings of commit
    730e73a, whose switches the present commit keeps, are in `doc/crossings.md` (83.5 to 92.0 dB, bottom plate
    no lower than -0.167 V).
 8. The model bench of the same check. The worst case is the dead zone narrowed by three sigma at tt, ss_hot and
@@ -130,7 +131,9 @@ with Cg beside it. `make picture` redraws `doc/core.png` with `layout/picture.py
 `signoff/core.toml` checks both cells with KLayout's DRC and netgen's LVS, extracts them with Magic (capacitance
 only) and simulates OTA1's gain row and a short tracking bench on the extracted netlists, with the other blocks
 as schematics. `make netlists` takes Magic's netlists and merges each device's fingers into one instance
-(`layout/merge.py`), and the main configuration and `make typ` simulate OTA1 and int1 from those.
+(`layout/merge.py`), and the main configuration and `make typ` simulate OTA1 and int1 from those. Magic extracts
+no well junction, so the merge also adds the well diodes of the schematic (the shared wells on the bootstrap
+top plates).
 
 | cell | area | size | wiring capacitance |
 |---|---|---|---|
@@ -261,7 +264,7 @@ in `meas/`, with their tests in `tests/`.
 | ota1_offset | OTA1 in a DC servo, 30 fixed-seed samples | offset_mv |
 | int1_settle | clkgen, quant and ffsum around int1 and ota1, int2 and ota2 as loads, a 0.5 V step right after the opposite decision, twice: the summer input is servoed so that the decision before the step is made 25 mV, then 3 mV, past the lower threshold | settle_ns (the worse case), settle_large_ns, settle_near_ns, each decision's time and input, the p1 kick and its residual |
 | quant_offset | ffsum, quant and clkgen, a slow ramp through both thresholds, 30 fixed-seed samples | upper_mv, lower_mv, upper_th_mv, lower_th_mv |
-| sw_ron | every switch type at its signal levels, and both bootstrapped switches through their turn-on | on-resistance in kohm, the input and CMFB time constants, bottom_min_v |
+| sw_ron | every switch type at its signal levels, and both bootstrapped switches through their turn-on and turn-off, with bsw4's drawn wiring added as capacitors | on-resistance in kohm, the input and CMFB time constants, bottom_min_v, and for each bootstrapped switch the least gate-to-plate voltage once the gate has risen (boost_bsw_v, boost_bsw4_v) and the longest time from the rise of cksb until the gate is 0.3 V over the input (off_bsw_ns, off_bsw4_ns) |
 | int1_track | `signoff/core.toml` only: a 16-sample copy of in_track at 9 MHz on the extracted int1 and ota1 | sndr_db, gain_err_pct |
 | res_ring | both integrators with y held at 0, kicked once | f0_khz, decay_pct |
 | in_track | both integrators reset in every p1, a -1 dBFS 1 MHz input | sndr_db over the Nyquist band, gain_err_pct |

@@ -75,6 +75,28 @@ Each entry is a failure met while designing, with its cause and its fix.
 - **Integrator input common mode floating in reset.** Shorting gp to gn left the OTA input common mode to the charge
   on Ci1, which sat near the output common mode after power-up and pushed the PMOS pair toward cut-off. The reset
   also ties gp to VCMI now.
+- **bsw4's boost lost to the drawn wiring and to its wells.** On the drawing of commit e08a9f2 the gate net of
+  bsw4 carried 37 fF of wiring, the top plate 21 fF and the bottom plate 33 fF, against a 218 fF boost capacitor.
+  xmtop and xmpass had their bodies on the top plate, each in an n-well of its own (41 and 30 um2). Neither PSP nor
+  Magic's deck gives those wells' junction to the substrate, which the kit's ddnwpsub model puts at about 40 fF at
+  0 V. sw_ron, with that wiring added to the bench as capacitors, read a least gate-to-plate voltage of 0.76 V at
+  ss_cold, and 0.73 V with the well junction as well, where bsw4 alone read 0.92 V. Both devices now share one
+  well (15 x 3.6 um, 27 fF at 0 V and 18 fF at 1.5 V), which the schematic carries as the kit's diode, and the
+  boost capacitor is 22 um (0.73 pF). On the wiring of int1 as layout/core.py redraws it with these sizes (the gate
+  53 fF, the top plate 29 fF), sw_ron reads 0.92 V at ss_cold. bsw got the same well diode, which took its boost
+  at ss_cold from 0.89 to about 0.8 V, and its boost capacitor went from 7 to 9 um to bring it back.
+- **bsw4 held on into p2 (the cliff at a 4 um input device).** The in_track deck at ss_cold on the schematics of
+  commit e08a9f2 read 83.6 dB with bsw4's input-to-bottom-plate device (xmin) at 3 um and 50.4 dB at 4 um (ngspice
+  run by hand on signoff's deck). The plates sampled at the fall of p1 differ from a cubic fit to the input by
+  only 0.05 mV rms at 3 um and 0.06 mV at 4 um. The loss comes at the turn-off. cksb turns on the bottom-plate device
+  (xmbot) and the gate discharge (xmoff) at once, and the gate discharges into the bottom plate. The gate still
+  holds xmin on, though, and xmin holds the bottom plate toward the input against xmbot. With xmin at 4 um
+  against a 2 um xmbot the bottom plate stalled near 0.5 V, the gate fell slowly, and the main switches stayed on
+  into p2 while the DAC drove the Cs1 plates. The delay from the rise of cksb until the gate falls to 0.3 V over
+  the input reached 5.6 ns at the highest inputs, against 1.8 ns at 3 um, so the 3 um device was already close
+  to the edge. The delay grows with the input level, which is why the loss showed as compression. The 22 um boost
+  capacitor made it worse (2.1 ns at 0.8 V in sw_ron). xmbot is now 6 um, twice xmin, and sw_ron prints the
+  turn-off time of both switches (off_bsw4_ns, 0.36 ns at ss_cold).
 
 ## Clock generator, summer and quantizer
 
@@ -205,7 +227,7 @@ Each entry is a failure met while designing, with its cause and its fix.
   NMOS back at 2 um and the 16 um top-plate PMOS kept, in_track reads 82.3 dB and bsw4's bottom plate -0.195 V at
   ss_cold and -0.087 V at ff_cold. The top-plate PMOS at 8 um gives -0.206 V at ss_cold and at 4 um -0.261 V, so it
   stays at 16 um. At 3.5 um the input device gives 79.6 dB and -0.167 V at ss_cold, so the loss sets in between
-  3.5 and 4 um. How the wider device compresses the transfer was not found. The input device is 3 um now (commit
+  3.5 and 4 um. The cause, a turn-off race, was found later (the entry on bsw4 held on into p2). The input device is 3 um now (commit
   730e73a), which reads 85.4, 83.6, 84.1 and 81.7 dB at tt, ss_cold, ss_hot and ff_cold, and puts the bottom plate
   at -0.094, -0.175, -0.116 and -0.074 V. At the four crossings it reads 83.5 to 92.0 dB, with the bottom plate
   no lower than -0.167 V.
