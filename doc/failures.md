@@ -84,7 +84,13 @@ Each entry is a failure met while designing, with its cause and its fix.
   well (15 x 3.6 um, 27 fF at 0 V and 18 fF at 1.5 V), which the schematic carries as the kit's diode, and the
   boost capacitor is 22 um (0.73 pF). On the wiring of int1 as layout/core.py redraws it with these sizes (the gate
   53 fF, the top plate 29 fF), sw_ron reads 0.92 V at ss_cold. bsw got the same well diode, which took its boost
-  at ss_cold from 0.89 to about 0.8 V, and its boost capacitor went from 7 to 9 um to bring it back.
+  at ss_cold from 0.89 to about 0.8 V, and its boost capacitor went from 7 to 9 um to bring it back. On that
+  redrawn int1, with OTA1 extracted as well, in_track still reads 66.8 dB at ss_cold (signoff sim on commit
+  4d06e90), but the loss has moved. A copy of the deck that also writes the plates shows the gate 0.92 to 0.97 V
+  over the plate at the end of sampling, and the plates at the fall of p1 carry a second harmonic of -82.5 dBc and
+  a third of -84.9 dBc across the pair, where the drawing of 4365d14 had -62.0 dBc of second. v1 carries a third
+  harmonic of -68.0 dBc and a second of -75.7 dBc, so what is left is added in p2, with OTA1's output common mode
+  at 0.39 V.
 - **bsw4 held on into p2 (the cliff at a 4 um input device).** The in_track deck at ss_cold on the schematics of
   commit e08a9f2 read 83.6 dB with bsw4's input-to-bottom-plate device (xmin) at 3 um and 50.4 dB at 4 um (ngspice
   run by hand on signoff's deck). The plates sampled at the fall of p1 differ from a cubic fit to the input by
@@ -458,6 +464,15 @@ Each entry is a failure met while designing, with its cause and its fix.
   so the two sides see different switch junctions. That would explain why an distorts more, but it was not tested.
   The outputs' common mode sits at 0.43 V at ss_hot and 0.40 V at ss_cold, against 0.55 V for vcm. Both slow corners
   are open.
+- **No LVS or extraction of int1 with the well diodes.** With the kit's ddnwpsub in bsw4, signoff stopped every
+  bench that holds int1 ("the schematic of int1 has no .subckt ddnwpsub"), since it reads only the kit devices it
+  lists. The isolbox it does read, with its inner p-well on the n-well, gives the same capacitance (26.9 fF at 0 V
+  and 18.1 fF at 1.5 V for 15 x 3.6 um, in both forms, from a transient ramp at tt), so the schematics carry that.
+  Magic can't extract an isolbox, though, and signoff's LVS then turns to the kit's KLayout deck, which finds none
+  in the drawing. signoff extract stopped `make netlists`, and signoff/core.toml fails lvs and pex on int1. `make
+  netlists` now matches the drawing against a copy of the schematics without the two well diodes, and
+  layout/merge.py adds them back to the merged netlist. core.toml's two rows are open until the drawing carries
+  something LVS can compare for the wells.
 - **Two layout runs at once broke each other.** With the resonator fault beside the cascode fault, signoff built
   both patched copies at the same time, and one build stopped in the kit's pcell library, which writes and deletes
   fixed file names in the temporary folder while it loads (FileNotFoundError for /tmp/bondpad_code_pre.py). The
