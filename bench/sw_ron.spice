@@ -55,7 +55,7 @@ rleak2 out2 vss 1g
 rleak3 out3 vss 1g
 ibsw4 out3 vss pulse(0 10u {tclk0+1n} 100p 100p 7.8n {tper})
 
-* Wiring of the drawn bsw4 as layout/core.py draws it with these sizes, from Magic's capacitance
+* Wiring of bsw4 as layout/core.py draws it with these sizes, from Magic's capacitance
 * extraction of int1 (build/extracted/int1.merged.spice, p side: xbp_gate, xbp_top, xbp_bot and ap0 to
 * ap3). Couplings between these nets and to ctl, mid and the input stay couplings, and the rest goes to
 * ground.

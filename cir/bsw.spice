@@ -5,7 +5,7 @@ xmain in gate out vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * boost capacitor, charged to vdd while off
 * 9 um brings the boost back to 0.89 v at ss_cold with the well below, where 7 um gave about 0.8 v.
-* the summer is not drawn, so no wiring is added here beyond the bottom-plate estimate.
+* no wiring is added beyond the bottom-plate estimate, since the summer is not drawn
 xcb top bot cap_cmim w=9u l=9u
 xmtop vdd gate top top sg13_lv_pmos w=4u l=0.13u ng=2
 xmbot bot clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1

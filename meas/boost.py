@@ -55,10 +55,10 @@ def turn_off(time, clock, clock_off, gate, source, vdd, skip=FIRST_PHASES):
         raise record.RecordError(f"only {len(turns)} turn-offs in the record")
     longest = 0.0
     for off, on in turns:
-        open_ = np.nonzero(gate[off:on] - source[off:on] < OPEN_V)[0]
-        if not len(open_):
+        opened = np.nonzero(gate[off:on] - source[off:on] < OPEN_V)[0]
+        if not len(opened):
             raise record.RecordError(f"the gate stays over its input after the turn-off at {time[off]:.4g} s")
-        longest = max(longest, time[off + open_[0]] - time[off])
+        longest = max(longest, time[off + opened[0]] - time[off])
     return longest
 
 
