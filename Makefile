@@ -15,21 +15,23 @@ build/tm_ctrl.vvp: rtl/tm_ctrl.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-layout: build/layout/ota1.gds build/layout/int1.gds
+layout: build/layout/ota1.gds build/layout/int1.gds build/nowell/ota1.spice build/nowell/int1.spice
 
 build/layout/ota1.gds build/layout/int1.gds &: layout/core.py $(wildcard cir/*.spice)
 	$(PYTHON) layout/core.py
 
-# Magic's netlists with each device's fingers merged, which the main configuration simulates
+# the schematics less their well diodes, which stand for n-well junctions that Magic does not extract and
+# are no drawn device; signoff/core.toml matches the drawing against these
+build/nowell/ota1.spice build/nowell/int1.spice &: $(wildcard cir/*.spice)
+	rm -rf build/nowell && mkdir -p build/nowell && cp cir/*.spice build/nowell/
+	sed -i '/^x.* isolbox /d' build/nowell/*.spice
+
+# Magic's netlists with each device's fingers merged and the well diodes added back, which the main
+# configuration simulates
 netlists: build/extracted/ota1.merged.spice build/extracted/int1.merged.spice
 
-# Magic extracts no well junction and can't extract the isolbox that stands for one, so the drawing is
-# matched against a copy of the schematics without their well diodes, and the merge adds them back.
-build/extracted/ota1.merged.spice build/extracted/int1.merged.spice &: build/layout/ota1.gds build/layout/int1.gds layout/merge.py
-	rm -rf build/nowell && mkdir -p build/nowell && cp cir/*.spice build/nowell/
-	sed -i '/ isolbox /d' build/nowell/*.spice
-	sed 's#"cir/#"build/nowell/#g' signoff/core.toml > build/nowell/core.toml
-	$(SIGNOFF) extract build/nowell/core.toml ota1 int1
+build/extracted/ota1.merged.spice build/extracted/int1.merged.spice &: build/layout/ota1.gds build/layout/int1.gds build/nowell/ota1.spice build/nowell/int1.spice layout/merge.py
+	$(SIGNOFF) extract signoff/core.toml ota1 int1
 	for cell in ota1 int1; do $(PYTHON) layout/merge.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice; done
 
 # doc/core.png, the committed picture of the drawn core

@@ -128,7 +128,8 @@ summing nodes and outputs and their shields. OTA1's input pair is common-centroi
 at both ends, and its folding sinks are crossed the same way. Cs1 and Ci1 interleave in a four-row cmim array,
 with Cg beside it. `make picture` redraws `doc/core.png` with `layout/picture.py`.
 
-`signoff/core.toml` checks both cells with KLayout's DRC and netgen's LVS, extracts them with Magic (capacitance
+`signoff/core.toml` checks both cells with KLayout's DRC and netgen's LVS (against the schematics less their well
+diodes, which `make layout` writes to build/nowell), extracts them with Magic (capacitance
 only) and simulates OTA1's gain row and a short tracking bench on the extracted netlists, with the other blocks
 as schematics. `make netlists` takes Magic's netlists and merges each device's fingers into one instance
 (`layout/merge.py`), and the main configuration and `make typ` simulate OTA1 and int1 from those. Magic extracts

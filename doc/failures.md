@@ -469,10 +469,12 @@ Each entry is a failure met while designing, with its cause and its fix.
   lists. The isolbox it does read, with its inner p-well on the n-well, gives the same capacitance (26.9 fF at 0 V
   and 18.1 fF at 1.5 V for 15 x 3.6 um, in both forms, from a transient ramp at tt), so the schematics carry that.
   Magic can't extract an isolbox, though, and signoff's LVS then turns to the kit's KLayout deck, which finds none
-  in the drawing. signoff extract stopped `make netlists`, and signoff/core.toml fails lvs and pex on int1. `make
-  netlists` now matches the drawing against a copy of the schematics without the two well diodes, and
-  layout/merge.py adds them back to the merged netlist. core.toml's two rows are open until the drawing carries
-  something LVS can compare for the wells.
+  in the drawing. signoff extract stopped `make netlists`, and signoff/core.toml failed lvs and pex on int1. The
+  diodes stand for junctions of wells that are drawn anyway (under xmtop and xmpass), so they are no device of the
+  drawing. `make layout` now writes a copy of the schematics without them (build/nowell), core.toml matches the
+  drawing against that copy, and layout/merge.py adds the diodes back to the merged netlists that the main
+  configuration simulates. core.toml then passes DRC, LVS and extraction on both cells. Its own benches simulate
+  Magic's netlists, which carry no well junction.
 - **Two layout runs at once broke each other.** With the resonator fault beside the cascode fault, signoff built
   both patched copies at the same time, and one build stopped in the kit's pcell library, which writes and deletes
   fixed file names in the temporary folder while it loads (FileNotFoundError for /tmp/bondpad_code_pre.py). The
