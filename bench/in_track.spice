@@ -39,7 +39,7 @@ xint2 v1p v1n vcmi g2p g2n v2p v2n rst p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int
 xota2 g2n g2p v2p v2n vcm vbp vbpc vbn vbnc p1 p1b p2 p2b vdd 0 ota2
 xsum vinp vinn v1p v1n v2p v2n vcmi tmen qp qn rs p1 p1b p1d p1db vdd 0 ffsum
 
-.save v(clk) v(v1p) v(v1n) v(vinp) v(vinn)
+.save v(clk) v(v1p) v(v1n) v(vinp) v(vinn) v(vcm)
 * Steps are held to 0.1 ns. At 0.5 ns ngspice stepped across the slow rc edge of the summer
 * reset delay at ss_cold and stopped with Timestep too small where rs rose.
 .tran 0.25n {tstop} 0 0.1n
@@ -51,11 +51,12 @@ run
 * cycles, and v1, still settling from the reset at the fall of clk, turned that into a spur at fs/3.
 let clk = v(clk)
 let v1 = v(v1p)-v(v1n)
+let cm1 = (v(v1p)+v(v1n))/2-v(vcm)
 let vin = v(vinp)-v(vinn)
 set wr_singlescale
 set wr_vecnames
 * time points can lie 10 fs apart, which 8 digits do not tell apart
 option numdgt=12
-wrdata track.txt clk v1 vin
+wrdata track.txt clk v1 vin cm1
 .endc
 .end

@@ -69,12 +69,13 @@ xota2 g2n g2p v2p v2n vcm vbp vbpc vbn vbnc p1 p1b p2 p2b vdd 0 ota2
 xsum sump sumn v1p v1n v2p v2n vcmi 0 qp qn rs p1 p1b p1d p1db vdd 0 ffsum
 xq qp qn vrefp vrefn vbp lat yp yn dp dn vdd 0 quant
 
-.save v(v1p) v(v1n) v(p2) v(p1) v(yp) v(yn) v(clk) v(lat) v(qp) v(qn)
+.save v(v1p) v(v1n) v(p2) v(p1) v(yp) v(yn) v(clk) v(lat) v(qp) v(qn) v(vcm)
 .tran 10p {tstop} 0 50p
 
 .control
 run
 let v1 = v(v1p)-v(v1n)
+let cm1 = (v(v1p)+v(v1n))/2-v(vcm)
 let p1 = v(p1)
 let p2 = v(p2)
 let yp = v(yp)
@@ -85,6 +86,6 @@ let q = v(qp)-v(qn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata settle.txt clk p1 p2 v1 yp yn lat q
+wrdata settle.txt clk p1 p2 v1 yp yn lat q cm1
 .endc
 .end

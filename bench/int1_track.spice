@@ -41,7 +41,7 @@ xint2 v1p v1n vcmi g2p g2n v2p v2n rst p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int
 xota2 g2n g2p v2p v2n vcm vbp vbpc vbn vbnc p1 p1b p2 p2b vdd 0 ota2
 xsum vinp vinn v1p v1n v2p v2n vcmi tmen qp qn rs p1 p1b p1d p1db vdd 0 ffsum
 
-.save v(clk) v(v1p) v(v1n) v(vinp) v(vinn)
+.save v(clk) v(v1p) v(v1n) v(vinp) v(vinn) v(vcm)
 * steps held to 0.1 ns, as in in_track, so ss_cold does not stop where rs rises
 .tran 0.25n {tstop} 0 0.1n
 
@@ -50,10 +50,11 @@ run
 * the record keeps the simulator's own time points, as in in_track, so the read instants do not move
 let clk = v(clk)
 let v1 = v(v1p)-v(v1n)
+let cm1 = (v(v1p)+v(v1n))/2-v(vcm)
 let vin = v(vinp)-v(vinn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata track.txt clk v1 vin
+wrdata track.txt clk v1 vin cm1
 .endc
 .end

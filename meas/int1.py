@@ -14,6 +14,9 @@ FINAL_LEAD = 0.2e-9
 # a decision made further than this past either nominal threshold is no near decision; the large
 # case itself reaches 73 mV at ff, 105 C, 1.08 V with worst-case passives
 NEAR_LIMIT_MV = 75.0
+# OTA1's output common mode is judged at the end of every p2 from this cycle on, after the
+# common-mode feedback has settled from power-up
+CM_FIRST = 20
 
 
 def phase_window(edges, rises, falls, cycle, name):
@@ -79,6 +82,24 @@ def analyse(columns, vdd):
     return worst, results
 
 
+def common_mode_mv(columns, vdd, first=CM_FIRST):
+    """Largest |output common mode - VCM| at the end of p2, from cycle first to the last whole p2."""
+    time = record.column(columns, "time")
+    cm = record.column(columns, "cm1")
+    level = vdd / 2
+    edges = record.crossings(time, record.column(columns, "clk"), level, rising=True)
+    p2 = record.column(columns, "p2")
+    p2_rise = record.crossings(time, p2, level, rising=True)
+    p2_fall = record.crossings(time, p2, level, rising=False)
+    ends = []
+    for cycle in range(first, len(edges) - 1):
+        _, end = phase_window(edges, p2_rise, p2_fall, cycle, "p2")
+        ends.append(end - FINAL_LEAD)
+    if len(ends) < 2:
+        raise record.RecordError("record ends before the common mode is read")
+    return record.largest_deviation(time, cm, ends) * 1e3
+
+
 def check(results):
     for cycle, expected in EXPECTED.items():
         if results[cycle]["decision"] != expected:
@@ -104,6 +125,7 @@ def main():
     record.emit("settle_large_ns", worst["large"])
     record.emit("settle_near_ns", worst["near"])
     record.emit("settle_ns", max(worst.values()))
+    record.emit("ota1_cm_mv", common_mode_mv(columns, record.supply()))
 
 
 if __name__ == "__main__":

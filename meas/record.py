@@ -69,6 +69,16 @@ def sample(time, signal, instants):
     return np.interp(instants, time, signal)
 
 
+def largest_deviation(time, signal, instants):
+    """The largest magnitude of signal at the instants, which must lie inside the record."""
+    instants = np.asarray(instants, dtype=float)
+    if instants.size == 0:
+        raise RecordError("no instants to read")
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise RecordError("an instant lies outside the record")
+    return float(np.max(np.abs(sample(time, signal, instants))))
+
+
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:

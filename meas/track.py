@@ -34,6 +34,16 @@ def analyse(columns, vdd, first=FIRST, samples=SAMPLES, tone_bin=TONE_BIN):
     return sndr, (gain - 1) * 100, float(np.max(np.abs(sampled))) / FULL_SCALE
 
 
+def common_mode_mv(columns, vdd, first=FIRST, samples=SAMPLES):
+    """Largest |OTA1's output common mode - VCM| at the instants where v1 is read, the ends of p2."""
+    time = record.column(columns, "time")
+    edges = record.crossings(time, record.column(columns, "clk"), vdd / 2, rising=True)
+    if len(edges) < first + samples + 1:
+        raise record.RecordError("record ends before the last sample")
+    ends = edges[first + 1:first + samples + 1] - 1e-9
+    return record.largest_deviation(time, record.column(columns, "cm1"), ends) * 1e3
+
+
 def main():
     # the short bench of the drawn integrator passes its own record length
     parser = argparse.ArgumentParser()
@@ -46,6 +56,7 @@ def main():
     record.emit("sndr_db", sndr)
     record.emit("gain_err_pct", gain_error)
     record.emit("peak_fs", peak)
+    record.emit("ota1_cm_mv", common_mode_mv(columns, record.supply(), options.first, options.samples))
 
 
 if __name__ == "__main__":

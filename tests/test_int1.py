@@ -93,3 +93,42 @@ def test_short_record_fails():
     cut = int(39.6 * PERIOD / STEP)
     with pytest.raises(record.RecordError):
         int1.analyse({name: values[:cut] for name, values in columns.items()}, VDD)
+
+
+def with_common_mode(columns, levels, default=-0.01):
+    """cm1 stepping to each cycle's level 2 ns into its p2, with a 0.2 V spike early in every p2."""
+    time = columns["time"]
+    phase = (time % PERIOD) / PERIOD
+    cycle = np.floor(time / PERIOD).astype(int)
+    cm = np.full_like(time, default)
+    for k, level in levels.items():
+        cm[(cycle == k) & (phase > 0.6)] = level
+        cm[(cycle == k + 1) & (phase < 0.6)] = level
+    cm[(phase > 0.53) & (phase < 0.55)] = 0.2
+    return columns | {"cm1": cm}
+
+
+def test_common_mode_reads_the_end_of_each_p2():
+    assert abs(int1.common_mode_mv(with_common_mode(synthetic(), {}), VDD) - 10.0) < 0.01
+    assert abs(int1.common_mode_mv(with_common_mode(synthetic(), {}, default=0.04), VDD) - 40.0) < 0.01
+
+
+def test_common_mode_takes_the_larger_deviation_of_either_sign_in_either_order():
+    for levels in ({25: 0.012, 33: -0.025}, {25: -0.025, 33: 0.012}, {25: 0.025, 33: -0.012}):
+        assert abs(int1.common_mode_mv(with_common_mode(synthetic(), levels), VDD) - 25.0) < 0.01
+
+
+def test_common_mode_before_it_settles_is_not_judged():
+    columns = with_common_mode(synthetic(), {int1.CM_FIRST - 2: -0.3})
+    assert abs(int1.common_mode_mv(columns, VDD) - 10.0) < 0.01
+    columns = with_common_mode(synthetic(), {int1.CM_FIRST: -0.3})
+    assert abs(int1.common_mode_mv(columns, VDD) - 300.0) < 0.01
+
+
+def test_common_mode_missing_or_cut_fails():
+    with pytest.raises(record.RecordError):
+        int1.common_mode_mv(synthetic(), VDD)
+    columns = with_common_mode(synthetic(), {})
+    cut = int((int1.CM_FIRST + 1.5) * PERIOD / STEP)
+    with pytest.raises(record.RecordError):
+        int1.common_mode_mv({name: values[:cut] for name, values in columns.items()}, VDD)

@@ -70,3 +70,39 @@ def test_short_record_of_the_drawn_integrator():
     assert abs(gain_error - (0.98 * 1.0075 - 1) * 100) < 0.1
     with pytest.raises(record.RecordError):
         track.analyse(synthetic(**short), VDD)
+
+
+def with_common_mode(columns, levels, default=0.005):
+    """cm1 holding each cycle's level from 2 ns into its p2 to the next clock edge, with a 0.2 V spike
+    at the start of every p2."""
+    time = columns["time"]
+    phase = (time % PERIOD) / PERIOD
+    cycle = np.floor(time / PERIOD).astype(int)
+    cm = np.full_like(time, default)
+    for k, level in levels.items():
+        cm[(cycle == k) & (phase > 0.6)] = level
+    cm[(phase > 0.5) & (phase < 0.55)] = 0.2
+    return columns | {"cm1": cm}
+
+
+def test_common_mode_is_read_where_v1_is_sampled():
+    assert abs(track.common_mode_mv(with_common_mode(synthetic(), {}), VDD) - 5.0) < 0.01
+    last = track.FIRST + track.SAMPLES - 1
+    for levels in ({track.FIRST: -0.031, last: 0.02}, {track.FIRST: 0.02, last: -0.031}):
+        assert abs(track.common_mode_mv(with_common_mode(synthetic(), levels), VDD) - 31.0) < 0.01
+    # the cycle before the record and the one after it are not read
+    levels = {track.FIRST - 1: 0.1, last + 1: -0.1}
+    assert abs(track.common_mode_mv(with_common_mode(synthetic(), levels), VDD) - 5.0) < 0.01
+
+
+def test_common_mode_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(record.RecordError):
+        track.common_mode_mv(synthetic(), VDD)
+    columns = with_common_mode(synthetic(), {})
+    cut = len(columns["time"]) // 2
+    with pytest.raises(record.RecordError):
+        track.common_mode_mv({name: values[:cut] for name, values in columns.items()}, VDD)
+    path = tmp_path / "track.txt"
+    path.write_text("time clk v1 vin cm1\n0 0 0 0 0\n1e-9 0 0 0 nan\n2e-9 0 0 0 0\n")
+    with pytest.raises(record.RecordError):
+        record.read_wrdata(path)
