@@ -30,6 +30,10 @@ vac acin 0 dc 0 ac 1
 einp inp vcmi vol='0.5*(0.02*tanh(50*v(slow)) + v(acin))'
 einn inn vcmi vol='-0.5*(0.02*tanh(50*v(slow)) + v(acin))'
 
-* the control node of the switched-capacitor cmfb is bench-biased to the level its capacitors hold
-ecmfb cmfbdc 0 vol='v(vbp) + 0.5*(v(outp) + v(outn)) - v(vcm)'
+* The control node of the switched-capacitor cmfb is bench-biased to the level its capacitors
+* hold when refreshed to vbp (cmgain 1). A deck can raise cmgain to hold the output common mode
+* at vcm + cmoffset instead, whatever the refresh level.
+vcmgain cmgain 0 1
+vcmoffset cmoffset 0 0
+ecmfb cmfbdc 0 vol='v(vbp) + v(cmgain)*(0.5*(v(outp) + v(outn)) - v(vcm) - v(cmoffset))'
 rcmfb cmfbdc xota.ctl 100meg

@@ -51,31 +51,55 @@ xmb2 bn fn bsn vss sg13_lv_nmos w=3.9u l=0.13u ng=2
 xmb4 bsn fn bsn2 vss sg13_lv_nmos w=3.9u l=0.13u ng=2
 xmb6 bsn2 fn vss vss sg13_lv_nmos w=3.9u l=0.13u ng=2
 
+* replica of one half at 1/16 for the cmfb refresh level, about 29 ua
+* Its output is tied to the control gate, so cref settles at the control voltage where the
+* half balances. Refreshing the sc side to cref leaves no offset for the wiring on sc1 and sc2
+* to multiply. The input device stands on vbn, within 0.1 v of the pair's input common mode,
+* so the tail sees about its own drain voltage.
+xrt rtail vbp vdd vdd sg13_lv_pmos w=8.97u l=0.5u
+xri rx vbn rtail vdd sg13_lv_pmos w=11u l=0.25u
+xrs rx vbn vss vss sg13_lv_nmos w=15.9u l=2u ng=3
+* One cascode on each booster output, so both boosters carry the same load. The sink sits near
+* the edge of saturation, so the replica's folding node must match the main one: at 1.76 um the
+* cascodes held it 38 mv low and cref came out 8.8 mv high at ss_hot. At 2.2 um cref lies within
+* 4 mv of the balance point at the four corners.
+xrc1 cref gp rx vss sg13_lv_nmos w=2.2u l=0.25u
+xrc2 cref gn rx vss sg13_lv_nmos w=2.2u l=0.25u
+xrp ry vbp vdd vdd sg13_lv_pmos w=6.11u l=0.5u
+xrr ry cref vdd vdd sg13_lv_pmos w=4.28u l=0.5u
+xrq cref vbpc ry vdd sg13_lv_pmos w=19.25u l=0.25u
+
 * switched-capacitor common-mode feedback
-* The 40 ff sampling capacitors are refreshed to vcm and vbp in p2 and shared in p1, so
-* they load the outputs only while the integrator holds.
-xcc1 outp ctl cap_cmim w=5.6u l=5.6u
-xcc2 outn ctl cap_cmim w=5.6u l=5.6u
-xcs1 sp1 sc1 cap_cmim w=5.2u l=5.2u
-xcs2 sp2 sc2 cap_cmim w=5.2u l=5.2u
-* Every switch is a transmission gate. vbp and ctl sit near 0.53 v at ss_cold, where a lone
-* pmos with its body at vdd stays off and ctl stays at vbp. At 8/16 um a refresh or a share
-* takes under 1 ns at ss_cold.
+* The sampling capacitors are refreshed to vcm and cref in p2 and shared in p1, so they load
+* the outputs only while the integrator holds. At 160 ff they stand well above the wiring on
+* their plates, whose charge would otherwise move the common mode.
+* In p2 ctl holds its charge against about 1 pf of gates, so any charge a switch leaves on
+* ctl as p1 ends moves the output common mode by that charge over both cc. cc is 94 ff
+* for that reason, which costs about 0.15 ns of settling at ss_hot against 47 ff.
+xcc1 outp ctl cap_cmim w=7.9u l=7.9u
+xcc2 outn ctl cap_cmim w=7.9u l=7.9u
+xcs1 sp1 sc1 cap_cmim w=10.4u l=10.4u
+xcs2 sp2 sc2 cap_cmim w=10.4u l=10.4u
+* Every switch is a transmission gate, because cref and ctl sit near 0.5 v at ss_cold, where a
+* lone pmos with its body at vdd stays off. The output side and the refresh to cref are 8 um
+* wide. The gates on ctl are 2/2 um. 8/16 um put about 5 mv on ctl as p1 ended and the common
+* mode drifted 14 mv through p2, and 1/1 um shared too slowly at ss_cold, where the common mode
+* then wandered by 40 mv during the integrator's steps.
 xsa1 sp1 p2 vcm vss sg13_lv_nmos w=8u l=0.13u ng=2
 xsa1b sp1 p2b vcm vdd sg13_lv_pmos w=16u l=0.13u ng=4
 xsa2 sp2 p2 vcm vss sg13_lv_nmos w=8u l=0.13u ng=2
 xsa2b sp2 p2b vcm vdd sg13_lv_pmos w=16u l=0.13u ng=4
-xsb1 sc1 p2 vbp vss sg13_lv_nmos w=8u l=0.13u ng=2
-xsb1b sc1 p2b vbp vdd sg13_lv_pmos w=16u l=0.13u ng=4
-xsb2 sc2 p2 vbp vss sg13_lv_nmos w=8u l=0.13u ng=2
-xsb2b sc2 p2b vbp vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xsb1 sc1 p2 cref vss sg13_lv_nmos w=8u l=0.13u ng=2
+xsb1b sc1 p2b cref vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xsb2 sc2 p2 cref vss sg13_lv_nmos w=8u l=0.13u ng=2
+xsb2b sc2 p2b cref vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xsc1 sp1 p1 outp vss sg13_lv_nmos w=8u l=0.13u ng=2
 xsc1b sp1 p1b outp vdd sg13_lv_pmos w=16u l=0.13u ng=4
 xsc2 sp2 p1 outn vss sg13_lv_nmos w=8u l=0.13u ng=2
 xsc2b sp2 p1b outn vdd sg13_lv_pmos w=16u l=0.13u ng=4
-xsd1 sc1 p1 ctl vss sg13_lv_nmos w=8u l=0.13u ng=2
-xsd1b sc1 p1b ctl vdd sg13_lv_pmos w=16u l=0.13u ng=4
-xsd2 sc2 p1 ctl vss sg13_lv_nmos w=8u l=0.13u ng=2
-xsd2b sc2 p1b ctl vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xsd1 sc1 p1 ctl vss sg13_lv_nmos w=2u l=0.13u
+xsd1b sc1 p1b ctl vdd sg13_lv_pmos w=2u l=0.13u
+xsd2 sc2 p1 ctl vss sg13_lv_nmos w=2u l=0.13u
+xsd2b sc2 p1b ctl vdd sg13_lv_pmos w=2u l=0.13u
 
 .ends ota1

@@ -511,9 +511,10 @@ def ota1_plan(devices):
     take(rest, "xmt")
     sources = take(rest, r"xm[prq]\d")
     boosters = take(rest, r"xmf.*")
+    replica = take(rest, r"xr.*")
     switches = [d for d in rest if d["kind"] != "cmim"]
     caps = [d for d in rest if d["kind"] == "cmim"]
-    return crossed + [cascodes] + centroid + [tail, sources, boosters, switches, caps]
+    return crossed + [cascodes] + centroid + [tail, sources, boosters, replica, switches, caps]
 
 
 def int1_plan(devices):
