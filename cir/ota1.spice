@@ -61,7 +61,7 @@ xmb12 bsn5 fn vss vss sg13_lv_nmos w=7.8u l=0.13u ng=4
 * replica of one half at 1/16 for the cmfb refresh level, about 29 ua
 * Its output is tied to the control gate, so cref settles at the control voltage where the
 * half balances. Refreshing the sc side to cref leaves no offset for the wiring on sc1 and sc2
-* to multiply. The input device stands on vbn, within 0.1 v of the pair's input common mode,
+* to multiply. The input device stands on vbn, 0.04 to 0.12 v above the pair's input common mode,
 * so the tail sees about its own drain voltage.
 xrt rtail vbp vdd vdd sg13_lv_pmos w=8.97u l=0.5u
 xri rx vbn rtail vdd sg13_lv_pmos w=16.5u l=0.25u
@@ -69,7 +69,7 @@ xrs rx vbn vss vss sg13_lv_nmos w=15.9u l=2u ng=3
 * One cascode on each booster output, so both boosters carry the same load. The sink sits near
 * the edge of saturation, so the replica's folding node must match the main one: at 1.76 um the
 * cascodes held it 38 mv low and cref came out 8.8 mv high at ss_hot. At 2.2 um cref lies within
-* 4 mv of the balance point at the four corners.
+* 5 mv of the balance point at the four corners.
 xrc1 cref gp rx vss sg13_lv_nmos w=2.2u l=0.25u
 xrc2 cref gn rx vss sg13_lv_nmos w=2.2u l=0.25u
 xrp ry vbp vdd vdd sg13_lv_pmos w=6.11u l=0.5u

@@ -136,6 +136,41 @@ Each entry is a failure met while designing, with its cause and its fix.
   the first integrator's gain collapsed (a 0.25 V step came out as 0.19 V, and the sampled input 10% low). The
   PMOS-only switches to vbp and ctl, near 0.53 V at ss_cold with their bodies at VDD, never conducted, so the
   switched-capacitor loop had no DC control. Every CMFB switch in both OTAs is a transmission gate now.
+- **Common mode set by the refresh level.** With the SC CMFB clocked, OTA1's outputs settled 68 mV under VCM at
+  the end of p2 at ss_cold on the schematic (ota1_cm of int1_settle). The sampling capacitors were refreshed to
+  vbp, but ctl balances the top sources at another level: in the DC servo it sits 4, -29, -19 and +26 mV from vbp
+  at tt, ss_cold, ss_hot and ff_cold. Charge balance puts the outputs at vcm + (ctl - vref)(1 + Cp/Cs), with Cp
+  the wiring on sc1 and sc2. The sc side is now refreshed to cref, the output of a 1/16 replica of one half whose
+  output drives its own control gate, so cref is the control voltage at balance. The sampling capacitors went
+  from 40 to 160 fF to shrink Cp/Cs. The replica costs about 29 uA. Its loop, broken at the gate of its control
+  device, has 33 to 39 dB of gain, a unity-gain frequency of 23 to 36 MHz and a phase margin of 89 degrees or more
+  at the four corners, and the clocked benches start up from the supply ramp at all four.
+- **Replica folding node low.** The replica's cascodes, first two 1.76 um devices (1/32 of the main cascode
+  each), held its folding node 38 mV under the main one. The sinks sit near the edge of saturation, so the replica
+  sink ran 2.8% under its ratio, and cref came out 8.8 mV above the balance point at ss_hot. At 2.2 um cref lies
+  within 5 mV of it at the four corners. An input device with its gate on its own drain, in place of vbn, put cref
+  1.6 to 10 mV high.
+- **Common mode drift through p2.** With cref in place, ota1_cm still read 22.7 mV at ss_cold: the common mode
+  rose in each p1 and drifted 14 mV down through p2. In p2, ctl holds its charge against about 1 pF of gates, so
+  any charge that a switch leaves on ctl as p1 ends moves the output common mode by that charge over the two cc.
+  The 8/16 um gates on ctl left about 5 mV there. Gates of 8/8 um turned the error over (46 mV at tt and 66 mV at
+  ff_cold), and half-size dummies on ctl gained at most 2 mV. Gates of 2/2 um on ctl read 15.9 mV at tt and 25.6
+  mV at ff_cold, and with cc doubled to 94 fF 11.8 and 19.7 mV, at a cost of about 0.15 ns of settling. Gates of
+  1/1 um shared too slowly at ss_cold, where the common mode moved by up to 41 mV during the steps, and 2/2 um
+  refresh gates left it 4 mV worse at ff_cold than 8/8 um. These trials ran the settling deck on copies of the
+  netlist. OTA1 keeps 2/2 um on ctl, 8/8 um on cref and 94 fF for cc.
+- **Gain at the true common mode.** ota1_gain held ctl with the DC image of a refresh to vbp, so at ss_hot it
+  measured the gain with the outputs 64 mV under VCM, where the upper swing has room. With ctl servoed to hold
+  VCM and VCM +- 30 mV, the least gain at 1.08 V is 50.9 dB at ss_hot (54.8 dB at VCM), where it was 57.6 dB. At
+  the top of the swing (0.73 V) the PMOS cascode has 0.11 V across it against a saturation voltage of 0.16 V, and
+  the top sources 0.24 V against 0.19 V, so 1.08 V leaves too little room above VCM + 0.18 V. This is open.
+- **Offset of the booster stack.** Runs of the offset deck with mismatch on one group of devices at a time (30
+  seeds each) gave sigmas of 0.47 mV for the pair, 0.47 mV for the booster's common-source stack, 0.39 mV for the
+  sinks and 0.38 mV for the top sources. The stack is now six 7.8/0.13 um devices in series, four times its
+  former area at the same W/L, and the pair 1.5 times wider. ota1_offset reads 0.612 mV at tt against 0.818 mV.
+  Sinks of four times the area, two 2 um devices in series at twice the width, read 0.627 mV with the smaller
+  pair, but the drain capacitance they add on the folding node took the booster loop to 54 degrees, so they were
+  not kept.
 - **Both held decisions high at power-up.** At ss_cold the two SR latches of the quantizer came up set before the
   first clock, and the test-mode script refused the whole record. The logic is in reset then, so the script now
   judges dp and dn together only inside the summing window, as the logic does.
@@ -354,9 +389,10 @@ Each entry is a failure met while designing, with its cause and its fix.
   the schematic. The sampling capacitors of the CMFB are refreshed between vcm and vbp, and their vbp-side nets
   (sc1, sc2) carry about 80 fF of wiring to ground against the 40 fF capacitors. Each share in p1 then also pulls
   ctl toward vbp, so the output common mode settles at about vcm + (ctl - vbp) (1 + Cp/Cs), and the 25 mV by
-  which ctl sits under vbp at ss_cold grows about 3.7 times. This reading has not been simulated. A trial OTA1 drawing with shields only beside its inputs and folding nodes cut the CMFB nets'
-  wiring by half (sc1 from 108 to 43 fF) but read 69.6 dB at tt and 54.8 dB at ss_cold on int1_track, so OTA1
-  keeps its drawing. This is open.
+  which ctl sits under vbp at ss_cold grows about 3.7 times. A trial OTA1 drawing with shields only beside its
+  inputs and folding nodes cut the CMFB nets' wiring by half (sc1 from 108 to 43 fF) but read 69.6 dB at tt and
+  54.8 dB at ss_cold on int1_track, so OTA1 kept its drawing. The refresh level is now a replica of ctl at
+  balance (see the entry on the refresh level under the OTAs).
 - **Settling of the drawn integrator.** With OTA1 and int1 extracted, int1_settle reads 8.75 ns at tt and
   9.16 ns at ss_hot (6.27 and 8.40 ns on the schematic). Each summing node carries about 240 fF of wiring (gp
   184 fF in int1 and 54 fF at the OTA1 input), joined by sp (158 fF) in p2, and each output about 340 fF (200 fF
