@@ -185,8 +185,8 @@ while k < 8
   end
   let k = k + 1
 end
-* two gates in series refresh a 5.2 um cmim, scaled from the measured cs1 unit
-let tau_cmfb = 2*cmfb_worst*1k*cunit*(5.2*5.2)/(9.075*9.075)/1n
+* two gates in series refresh a 10.4 um cmim, scaled from the measured cs1 unit
+let tau_cmfb = 2*cmfb_worst*1k*cunit*(10.4*10.4)/(9.075*9.075)/1n
 if ok
   echo ron_cmfb_kohm = $&cmfb_worst
   echo tau_cmfb_ns = $&tau_cmfb

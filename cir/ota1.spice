@@ -89,9 +89,10 @@ xcs1 sp1 sc1 cap_cmim w=10.4u l=10.4u
 xcs2 sp2 sc2 cap_cmim w=10.4u l=10.4u
 * Every switch is a transmission gate, because cref and ctl sit near 0.5 v at ss_cold, where a
 * lone pmos with its body at vdd stays off. The output side and the refresh to cref are 8 um
-* wide. The gates on ctl are 2/2 um. 8/16 um put about 5 mv on ctl as p1 ended and the common
-* mode drifted 14 mv through p2, and 1/1 um shared too slowly at ss_cold, where the common mode
-* then wandered by 40 mv during the integrator's steps.
+* wide. The gates on ctl are 4/2 um. 8/16 um put about 5 mv on ctl as p1 ended and the common
+* mode drifted 14 mv through p2. 1/1 um shared too slowly at ss_cold, where the common mode then
+* wandered by 40 mv during the integrator's steps, and 2/2 um by 32 mv as drawn. The wider nmos
+* carries the share at ss_cold, where ctl sits low.
 xsa1 sp1 p2 vcm vss sg13_lv_nmos w=8u l=0.13u ng=2
 xsa1b sp1 p2b vcm vdd sg13_lv_pmos w=16u l=0.13u ng=4
 xsa2 sp2 p2 vcm vss sg13_lv_nmos w=8u l=0.13u ng=2
@@ -104,9 +105,9 @@ xsc1 sp1 p1 outp vss sg13_lv_nmos w=8u l=0.13u ng=2
 xsc1b sp1 p1b outp vdd sg13_lv_pmos w=16u l=0.13u ng=4
 xsc2 sp2 p1 outn vss sg13_lv_nmos w=8u l=0.13u ng=2
 xsc2b sp2 p1b outn vdd sg13_lv_pmos w=16u l=0.13u ng=4
-xsd1 sc1 p1 ctl vss sg13_lv_nmos w=2u l=0.13u
+xsd1 sc1 p1 ctl vss sg13_lv_nmos w=4u l=0.13u
 xsd1b sc1 p1b ctl vdd sg13_lv_pmos w=2u l=0.13u
-xsd2 sc2 p1 ctl vss sg13_lv_nmos w=2u l=0.13u
+xsd2 sc2 p1 ctl vss sg13_lv_nmos w=4u l=0.13u
 xsd2b sc2 p1b ctl vdd sg13_lv_pmos w=2u l=0.13u
 
 .ends ota1

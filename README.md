@@ -33,7 +33,7 @@ and 61.6 dB.
 
 | block | file | contents |
 |---|---|---|
-| ota1, ota2 | `cir/ota1.spice`, `cir/ota2.spice` | folded cascode, PMOS input pair, gain-boosted NMOS cascodes, switched-capacitor common-mode feedback |
+| ota1, ota2 | `cir/ota1.spice`, `cir/ota2.spice` | folded cascode, PMOS input pair, gain-boosted NMOS cascodes, switched-capacitor common-mode feedback (in OTA1 refreshed to a replica of the control voltage at balance) |
 | int1 | `cir/int1.spice` | Cs1, Ci1, Cg, bootstrapped input switches (`cir/bsw4.spice`), tri-level DAC and test taps (`cir/dac3.spice`), reset |
 | int2 | `cir/int2.spice` | Cs2, Ci2 and switches |
 | ffsum | `cir/ffsum.spice` | passive summer C0 : C1 : C2 = 1 : 2 : 1.989, bootstrapped x path (`cir/bsw.spice`) |
@@ -256,15 +256,15 @@ in `meas/`, with their tests in `tests/`.
 | tm | the whole modulator in test mode, one process for each fraction, beside the model's block runs and its own test-mode sums at the same corner | err_pct, the three sums, logic_passes, the model's sums, match_pct |
 | model | the model's block runs at the corner (`model/blocks.py`), then the model's SNDR sweeps | every parameter, sndr_peak_db and the model's other figures (see the behavioural model) |
 | typ | the whole modulator in normal mode, 64 warm-up cycles, 1024 samples of a -3 dBFS tone in bin 5, Hann window, at tt (`signoff/long/typ.toml`, by `make typ`) | sndr_db, ideal_sndr_db, loss_db, power_mw, v1_peak_v, v2_peak_v, int_rst_max_v |
-| ota1_gain | OTA1 in a DC servo at 1.08 V | gain_min_db over a 0.6 Vpp swing |
+| ota1_gain | OTA1 in a DC servo at 1.08 V, ctl servoed to hold the output common mode at VCM - 30 mV, VCM and VCM + 30 mV | gain_min_db over a 0.6 Vpp swing at all three, and the least at each (gain_min_below_db, gain_min_vcm_db, gain_min_above_db) |
 | ota1_loop, ota2_loop | AC loop gain at the integrator's feedback factor and load, and each booster loop broken by a Tian probe at its output (`meas/probe.py` moves the cascode gates onto probe nets) | pm_dm_deg, pm_cm_deg, pm_boost_deg, ugf_dm_mhz |
 | ota1_offset | OTA1 in a DC servo, 30 fixed-seed samples | offset_mv |
-| int1_settle | clkgen, quant and ffsum around int1 and ota1, int2 and ota2 as loads, a 0.5 V step right after the opposite decision, twice: the summer input is servoed so that the decision before the step is made 25 mV, then 3 mV, past the lower threshold | settle_ns (the worse case), settle_large_ns, settle_near_ns, each decision's time and input, the p1 kick and its residual |
+| int1_settle | clkgen, quant and ffsum around int1 and ota1, int2 and ota2 as loads, a 0.5 V step right after the opposite decision, twice: the summer input is servoed so that the decision before the step is made 25 mV, then 3 mV, past the lower threshold | settle_ns (the worse case), settle_large_ns, settle_near_ns, each decision's time and input, the p1 kick and its residual, ota1_cm_mv (the largest deviation of OTA1's output common mode from VCM at the end of p2, from cycle 20 on) |
 | quant_offset | ffsum, quant and clkgen, a slow ramp through both thresholds, 30 fixed-seed samples | upper_mv, lower_mv, upper_th_mv, lower_th_mv |
 | sw_ron | every switch type at its signal levels, and both bootstrapped switches through their turn-on | on-resistance in kohm, the input and CMFB time constants, bottom_min_v |
 | int1_track | `signoff/core.toml` only: a 16-sample copy of in_track at 9 MHz on the extracted int1 and ota1 | sndr_db, gain_err_pct |
 | res_ring | both integrators with y held at 0, kicked once | f0_khz, decay_pct |
-| in_track | both integrators reset in every p1, a -1 dBFS 1 MHz input | sndr_db over the Nyquist band, gain_err_pct |
+| in_track | both integrators reset in every p1, a -1 dBFS 1 MHz input | sndr_db over the Nyquist band, gain_err_pct, ota1_cm_mv where v1 is read |
 | logic | cocotb bench of the test-mode logic against a cycle model, and an Icarus reset test | failures, unknown_outputs |
 | flow | the kit's OpenROAD flow on the logic, then timing at the slow and fast corners with a 5% derate | route_violations, setup_slack_ns, hold_slack_ns |
 
