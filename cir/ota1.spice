@@ -40,23 +40,16 @@ xmbl1 gp vbp vdd vdd sg13_lv_pmos w=28u l=0.5u ng=4
 xmbl2 gn vbp vdd vdd sg13_lv_pmos w=28u l=0.5u ng=4
 xmbc1 gp vbnc bp vss sg13_lv_nmos w=8u l=0.13u ng=2
 xmbc2 gn vbnc bn vss sg13_lv_nmos w=8u l=0.13u ng=2
-* Each cs device is six 7.8/0.13 um devices in series, which keep the short-channel threshold
-* the folding node depends on with 31 times the gate area of the single 1.5 um device used
+* Each cs device is three 0.13 um devices in series, which keep the short-channel threshold
+* the folding node depends on with 7.8 times the gate area of the single 1.5 um device used
 * first. Its threshold mismatch moves the folding node and, through the pair's output
-* resistance, made half of the input offset, and with three 3.9 um devices still the largest
-* share after the pair.
-xmb1 bp fp bsp1 vss sg13_lv_nmos w=7.8u l=0.13u ng=4
-xmb3 bsp1 fp bsp2 vss sg13_lv_nmos w=7.8u l=0.13u ng=4
-xmb5 bsp2 fp bsp3 vss sg13_lv_nmos w=7.8u l=0.13u ng=4
-xmb7 bsp3 fp bsp4 vss sg13_lv_nmos w=7.8u l=0.13u ng=4
-xmb9 bsp4 fp bsp5 vss sg13_lv_nmos w=7.8u l=0.13u ng=4
-xmb11 bsp5 fp vss vss sg13_lv_nmos w=7.8u l=0.13u ng=4
-xmb2 bn fn bsn1 vss sg13_lv_nmos w=7.8u l=0.13u ng=4
-xmb4 bsn1 fn bsn2 vss sg13_lv_nmos w=7.8u l=0.13u ng=4
-xmb6 bsn2 fn bsn3 vss sg13_lv_nmos w=7.8u l=0.13u ng=4
-xmb8 bsn3 fn bsn4 vss sg13_lv_nmos w=7.8u l=0.13u ng=4
-xmb10 bsn4 fn bsn5 vss sg13_lv_nmos w=7.8u l=0.13u ng=4
-xmb12 bsn5 fn vss vss sg13_lv_nmos w=7.8u l=0.13u ng=4
+* resistance, made half of the input offset.
+xmb1 bp fp bsp vss sg13_lv_nmos w=3.9u l=0.13u ng=2
+xmb3 bsp fp bsp2 vss sg13_lv_nmos w=3.9u l=0.13u ng=2
+xmb5 bsp2 fp vss vss sg13_lv_nmos w=3.9u l=0.13u ng=2
+xmb2 bn fn bsn vss sg13_lv_nmos w=3.9u l=0.13u ng=2
+xmb4 bsn fn bsn2 vss sg13_lv_nmos w=3.9u l=0.13u ng=2
+xmb6 bsn2 fn vss vss sg13_lv_nmos w=3.9u l=0.13u ng=2
 
 * replica of one half at 1/16 for the cmfb refresh level, about 29 ua
 * Its output is tied to the control gate, so cref settles at the control voltage where the

@@ -164,13 +164,14 @@ Each entry is a failure met while designing, with its cause and its fix.
   VCM and VCM +- 30 mV, the least gain at 1.08 V is 50.9 dB at ss_hot (54.8 dB at VCM), where it was 57.6 dB. At
   the top of the swing (0.73 V) the PMOS cascode has 0.11 V across it against a saturation voltage of 0.16 V, and
   the top sources 0.24 V against 0.19 V, so 1.08 V leaves too little room above VCM + 0.18 V. This is open.
-- **Offset of the booster stack.** Runs of the offset deck with mismatch on one group of devices at a time (30
-  seeds each) gave sigmas of 0.47 mV for the pair, 0.47 mV for the booster's common-source stack, 0.39 mV for the
-  sinks and 0.38 mV for the top sources. The stack is now six 7.8/0.13 um devices in series, four times its
-  former area at the same W/L, and the pair 1.5 times wider. ota1_offset reads 0.612 mV at tt against 0.818 mV.
-  Sinks of four times the area, two 2 um devices in series at twice the width, read 0.627 mV with the smaller
-  pair, but the drain capacitance they add on the folding node took the booster loop to 54 degrees, so they were
-  not kept.
+- **Offset at the schematic row's edge.** Runs of the offset deck with mismatch on one group of devices at a
+  time (30 seeds each) gave sigmas of 0.47 mV for the pair, 0.47 mV for the booster's common-source stack, 0.39
+  mV for the sinks and 0.38 mV for the top sources. The pair is now 1.5 times wider, and ota1_offset reads 0.684
+  mV at tt against 0.818 mV. A stack of six 7.8/0.13 um devices, four times the area at the same W/L, brought
+  it to 0.612 mV, but it slowed the booster, and the drawn integrator then settled in 8.07 ns at tt and 7.79 ns at
+  ff_cold, against 7.65 and 6.94 ns with the former stack. Sinks of four times the area (two 2 um devices in
+  series at twice the width) took the booster loop to 54 degrees through their drain capacitance on the folding
+  node. Neither was kept.
 - **Both held decisions high at power-up.** At ss_cold the two SR latches of the quantizer came up set before the
   first clock, and the test-mode script refused the whole record. The logic is in reset then, so the script now
   judges dp and dn together only inside the summing window, as the logic does.
