@@ -61,20 +61,22 @@ their parameters from block runs on the same cells. The figures come from `.ci/r
 | tm_mean, test-mode mean error (%FS) | 2.0 | 0.78 | 0.78 | 0.78 | 0.78 | extracted | met (note 1) |
 | typ_sndr, SNDR of the typ record (dB) | 54 | 65.7 | | | | extracted | met by make typ, outside the check (note 2) |
 | power, VDD and references (mW) | 2.0 | 1.759 | | | | extracted | met by make typ, outside the check (note 2) |
-| ota1_gain, least gain over 0.6 Vpp at 1.08 V (dB) | 55 | 59.5 | 57.6 | 57.6 | 59.6 | extracted | met |
-| int1_settle, 0.1% settling, worse of two cases (ns) | 8.0 | 7.23 | 8.61 | 8.70 | 6.13 | extracted | missed at ss_cold and ss_hot, open (note 3) |
-| ota1_pm, differential phase margin (deg) | 60 | 71.7 | 72.6 | 72.3 | 69.1 | extracted | met |
-| ota1_cmfb_pm (deg) | 45 | 122.8 | 127.3 | 120.7 | 121.8 | extracted | met |
-| ota1_boost_pm, worse booster loop (deg) | 60 | 66.5 | 71.0 | 68.2 | 68.0 | extracted | met |
+| ota1_gain, least gain over 0.6 Vpp at 1.08 V and VCM +- 30 mV (dB) | 55 | 57.9 | 57.5 | 51.9 | 59.5 | schematic | missed at ss_hot, open (note 9) |
+| int1_settle, 0.1% settling, worse of two cases (ns) | 8.0 | 7.65 | 8.44 | 8.67 | 6.94 | extracted | missed at ss_cold and ss_hot, open (notes 3 and 9) |
+| ota1_cm, OTA1's output common mode against VCM, settling bench (mV) | 30 | 14.7 | 12.8 | 3.5 | 25.4 | extracted | met (note 9) |
+| ota1_cm_track, the same in the tracking bench (mV) | 30 | | 13.0 | | | extracted | met at ss_cold, other corners not run (note 9) |
+| ota1_pm, differential phase margin (deg) | 60 | 77.0 | 77.1 | 77.4 | 75.1 | schematic | met (note 9) |
+| ota1_cmfb_pm (deg) | 45 | 108.5 | 105.2 | 104.2 | 114.2 | schematic | met (note 9) |
+| ota1_boost_pm, worse booster loop (deg) | 60 | 67.2 | 71.6 | 67.1 | 69.6 | schematic | met (note 9) |
 | ota2_pm (deg) | 60 | 81.4 | 82.2 | 82.5 | 78.6 | schematic | met |
 | ota2_cmfb_pm (deg) | 45 | 102.0 | 104.5 | 103.6 | 102.4 | schematic | met |
 | ota2_boost_pm, worse booster loop (deg) | 60 | 65.8 | 72.4 | 66.4 | 66.5 | schematic | met |
 | quant_offset_upper, sigma of 30 samples (mV) | 12 | 4.94 | | | | schematic | met, tt only |
 | quant_offset_lower, sigma of 30 samples (mV) | 12 | 5.43 | | | | schematic | met, tt only |
-| ota1_offset, sigma of 30 samples (mV) | 1.0 | 1.09 | | | | extracted | missed, open (note 4) |
+| ota1_offset, sigma of 30 samples (mV) | 1.0 | 0.703 | | | | extracted | met (notes 4 and 9) |
 | res_ring_f0, resonator zero (kHz) | 550 to 605 | 665.8 | 654.9 | 656.4 | 676.9 | extracted | missed, open (note 5) |
 | res_ring_decay, per cycle (%) | 0.2 | 0.034 | 0.059 | 0.056 | 0.039 | extracted | met |
-| in_track_sndr, sampled input over Nyquist (dB) | 70 | 86.5 | 66.8 | 72.2 | 87.7 | extracted | missed at ss_cold, open (note 6) |
+| in_track_sndr, sampled input over Nyquist (dB) | 70 | 86.5 | 70.7 | 72.2 | 87.7 | extracted | met at ss_cold on the new OTA1, other corners not rerun (notes 6 and 9) |
 | int1_track_sndr, drawn int1 (dB) | 70 | 78.2 | 61.5 | 69.3 | 82.8 | extracted | missed at ss_cold and ss_hot, open (note 6) |
 | bsw_bottom_min, lowest bootstrap bottom plate (V) | -0.2 | -0.094 | -0.175 | -0.116 | -0.074 | schematic | met (note 7) |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | RTL | met |
@@ -93,7 +95,7 @@ their parameters from block runs on the same cells. The figures come from `.ci/r
    read 0.2 ns before the 50% fall of p2. The bench servos the summer's input so that the decision before each
    step sits 25 mV or 3 mV past the lower threshold, whatever the integrators' levels. On the schematics the
    figures are 5.52, 7.16, 7.44 and 4.44 ns. The wiring on the summing nodes and outputs costs the rest.
-4. The schematic read 0.818 mV with the same seeds (the check of commit bf79a2b).
+4. The schematic read 0.818 mV with the same seeds (the check of commit bf79a2b), and 0.684 mV after note 9.
 5. The drawn g is about 33% high: the extraction puts 1.69 and 2.58 fF of wiring in parallel with the 5.7 fF Cg
    on each side.
 6. int1_track is a 16-sample copy of in_track at 9 MHz in `signoff/core.toml`, on Magic's own netlists. On the
@@ -104,10 +106,19 @@ their parameters from block runs on the same cells. The figures come from `.ci/r
 8. The model bench of the same check. The worst case is the dead zone narrowed by three sigma at tt, ss_hot and
    ff_cold and widened at ss_cold. `make sndr` on the same parameters (65536 samples) reads 59.99, 59.78, 59.19 and
    59.42 dB. See the behavioural model below.
+9. OTA1 was changed after the check of 44e6a2b: its CMFB is refreshed to a replica of the control voltage at
+   balance, with 160 fF sampling capacitors, 94 fF cc and 4/2 um gates on ctl, and its pair is 1.5 times wider.
+   These rows come from signoff sim on commit f023c31 with OTA1 and int1 redrawn by `make layout netlists`,
+   which passed DRC and LVS. The phase margins and ota1_gain are schematic figures (the extraction adds
+   capacitance only, so the DC gain is the same as drawn). On the schematics int1_settle reads 5.50, 7.00, 7.42
+   and 4.42 ns, ota1_cm 16.0, 10.8, 6.1 and 26.4 mV, and in_track at ss_cold and ff_cold 73.3 and 81.6 dB with
+   ota1_cm_track 9.5 and 20.8 mV. ota1_gain holds the outputs at VCM - 30 mV, VCM and VCM + 30 mV, and at ss_hot
+   reads 58.1, 55.7 and 51.9 dB there. The other rows of this table that contain OTA1 (tm_mean, typ_sndr, power,
+   res_ring and the model's rows) have not been rerun on it.
 
 The switch on-resistances printed by sw_ron at tt, ss_cold, ss_hot and ff_cold (commit 730e73a) are 0.56, 0.88,
 0.88 and 0.42 kohm for the input switch (bsw4), 0.61, 0.98, 0.96 and 0.45 kohm for the summer's input switch, and
-0.53, 9.32, 1.34 and 0.25 kohm for OTA1's CMFB switches (0.04, 0.84, 0.12 and 0.02 ns against their 40 fF). Without mismatch the
+0.53, 9.32, 1.34 and 0.25 kohm for the 8/16 um gates of OTA1's CMFB (against the 40 fF capacitors of that commit). Without mismatch the
 quantizer thresholds measure +62.7 and -60.5 mV at qp - qn at tt (quant_offset at commit 889d98c), against
 +-62.6 mV nominal at t = 0.75.
 
@@ -137,7 +148,7 @@ as schematics. `make netlists` takes Magic's netlists and merges each device's f
 | ota1 | 89,279 um2 | 248.8 x 358.8 um | 2,792 fF |
 | int1 | 99,630 um2 | 173.3 x 574.9 um | 2,400 fF |
 
-The areas and wiring totals are from the check of commit 948632f.
+The areas and wiring totals are from the check of commit 948632f. OTA1 as drawn at commit f023c31 measures 269.5 x 411.8 um (layout/core.py), with its wiring not totalled again.
 
 ## Test mode
 

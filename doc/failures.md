@@ -158,10 +158,12 @@ Each entry is a failure met while designing, with its cause and its fix.
   mV at ff_cold, and with cc doubled to 94 fF 11.8 and 19.7 mV, at a cost of about 0.15 ns of settling. Gates of
   1/1 um shared too slowly at ss_cold, where the common mode moved by up to 41 mV during the steps, and 2/2 um
   refresh gates left it 4 mV worse at ff_cold than 8/8 um. These trials ran the settling deck on copies of the
-  netlist. OTA1 keeps 2/2 um on ctl, 8/8 um on cref and 94 fF for cc.
+  netlist. As drawn, 2/2 um on ctl read 31.7 mV at ss_cold, during the steps, and 21.7 mV at ff_cold. With the
+  NMOS at 4 um, which carries the share where ctl sits low, the drawing reads 12.8 and 25.4 mV. OTA1 keeps 4/2 um
+  on ctl, 8/8 um on cref and 94 fF for cc.
 - **Gain at the true common mode.** ota1_gain held ctl with the DC image of a refresh to vbp, so at ss_hot it
   measured the gain with the outputs 64 mV under VCM, where the upper swing has room. With ctl servoed to hold
-  VCM and VCM +- 30 mV, the least gain at 1.08 V is 50.9 dB at ss_hot (54.8 dB at VCM), where it was 57.6 dB. At
+  VCM and VCM +- 30 mV, the least gain at 1.08 V is 51.9 dB at ss_hot (55.7 dB at VCM), where it was 57.6 dB. At
   the top of the swing (0.73 V) the PMOS cascode has 0.11 V across it against a saturation voltage of 0.16 V, and
   the top sources 0.24 V against 0.19 V, so 1.08 V leaves too little room above VCM + 0.18 V. This is open.
 - **Offset at the schematic row's edge.** Runs of the offset deck with mismatch on one group of devices at a
