@@ -58,21 +58,27 @@ xmlnb lat p1 vss vss sg13_lv_nmos w=1u l=0.13u
 xmlpa sl g1 vdd vdd sg13_lv_pmos w=4u l=0.13u
 xmlpb lat p1 sl vdd sg13_lv_pmos w=4u l=0.13u
 
-* summer reset, p2 and a copy of p2 delayed by an rc
-* the rc sets the delay rather than gates, so it holds 2 ns at the fast corner without tripling at the slow ones
-xrd p2b rc vss rppd w=0.5u l=95u
-xcd rc vss cap_cmim w=5u l=5u
-xmdn dl rc vss vss sg13_lv_nmos w=0.3u l=0.5u
-xmdp dl rc vdd vdd sg13_lv_pmos w=0.6u l=0.5u
+* summer reset, p2 and a copy of p2 delayed by four long-channel inverters
+* rs rises 2.4 ns after lat at ff_cold and 5.5 ns after it at ss_hot
+xmd1n d1 p2b vss vss sg13_lv_nmos w=0.3u l=1.2u
+xmd1p d1 p2b vdd vdd sg13_lv_pmos w=0.6u l=1.2u
+xmd2n d2 d1 vss vss sg13_lv_nmos w=0.3u l=1.2u
+xmd2p d2 d1 vdd vdd sg13_lv_pmos w=0.6u l=1.2u
+xmd3n d3 d2 vss vss sg13_lv_nmos w=0.3u l=1.2u
+xmd3p d3 d2 vdd vdd sg13_lv_pmos w=0.6u l=1.2u
+xmd4n d4 d3 vss vss sg13_lv_nmos w=0.3u l=1.2u
+xmd4p d4 d3 vdd vdd sg13_lv_pmos w=0.6u l=1.2u
+xmdn dl d4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmdp dl d4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xmrna rn p2 sr vss sg13_lv_nmos w=1u l=0.13u
 xmrnb sr dl vss vss sg13_lv_nmos w=1u l=0.13u
 xmrpa rn p2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmrpb rn dl vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmrsn rs rn vss vss sg13_lv_nmos w=1u l=0.13u
-xmrsp rs rn vdd vdd sg13_lv_pmos w=2u l=0.13u
+* a weak pull-up lets rs rise over about 1 ns, so that no single time step turns on every summer reset switch
+xmrsp rs rn vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 
 * wire load estimate
 cw_g1 g1 vss 2f
 cw_g2 g2 vss 2f
-cw_rc rc vss 2f
 .ends clkgen
