@@ -31,6 +31,8 @@ cfail fail 0 50f
 .tran 0.25n {tstop} 0 0.5n
 
 .control
+* the bridges and the logic make ngspice cut trtol to 1, which doubles the time points, so the default is restored
+set xtrtol=7
 run
 linearize v(clk) v(dp) v(dn) v(tm_en) v(tm_sel1) v(tm_sel0) v(xdsm.rst) v(done) v(pass)
 let clk = v(clk)

@@ -39,6 +39,8 @@ cfail fail 0 50f
 .csparam rec_to={tstop}
 
 .control
+* the bridges and the logic make ngspice cut trtol to 1, which doubles the time points, so the default is restored
+set xtrtol=7
 run
 
 * supply and reference power over the record
