@@ -41,7 +41,7 @@ tables:
 # the commit goes beside the run folder, which signoff empties when it starts
 typ: logic netlists
 	@mkdir -p build/typ; $(COMMIT) > build/typ/commit
-	$(SIGNOFF) sim signoff/long/typ.toml typ --corner tt
+	$(SIGNOFF) sim signoff/runreso.toml typ --corner tt
 
 # the model's tests, then its bench at tt: block runs, parameters and the SNDR figures
 model: netlists
@@ -59,10 +59,12 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # the configurations run side by side, each into its own log, printed once all have ended
+# the main configuration takes 6 of the 8 cores and the others 2 each, so typ, its longest run, keeps a core of its own
 check: logic layout netlists test
 	@mkdir -p build/check; $(COMMIT) > build/check/commit; status=0; pids=""; \
 	for config in $(CONFIGS); do \
-		$(SIGNOFF) run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+		name=$$(basename $$config .toml); cores=2; [ $$name = runreso ] && cores=6; \
+		$(SIGNOFF) run -j $$cores $$config > build/check/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/check/$$(basename $$config .toml).log; echo; done; \

@@ -230,8 +230,7 @@ def test_typ_run_fills_rows_the_check_left_out(tmp_path):
     root = tree(tmp_path)
     check = runs.config(root / "signoff" / "runreso.toml", root)
     run = runs.check_run(check, root / "build" / "signoff" / "runreso", "check")
-    typ = runs.Run("make typ on commit 90a2761", root, runs.config(root / "signoff" / "long" / "typ.toml", root),
-                   {"typ_sndr": {"tt": [53.0]}}, {}, {})
+    typ = runs.Run("make typ on commit 90a2761", root, check, {"typ_sndr": {"tt": [53.0]}}, {}, {})
     line = [line for line in datasheet.electrical(run, {"typ_sndr": typ}).splitlines() if "typ_sndr" in line][0]
     assert "53 (missed)" in line
     assert "missed by make typ on commit 90a2761, outside the check" in line
@@ -373,7 +372,7 @@ def test_model_spectrum_takes_the_record_in_volts():
 
 
 def test_datasheet_takes_the_rows_that_make_typ_measured(project, tmp_path):
-    spec = project.build / "signoff" / "runreso-typ.sim.typ" / "spec"
+    spec = project.build / "signoff" / "runreso.sim.typ" / "spec"
     (spec / "typ" / "tt").mkdir(parents=True)
     (spec / "values.csv").write_text("row,where,value,unit,netlist\ntyp_sndr,tt,65.7083,dB,schematic\n")
     write_figures(spec / "typ" / "tt", {"sndr_db": 65.7083, "ideal_sndr_db": 63.931, "power_mw": 1.759,
@@ -381,13 +380,31 @@ def test_datasheet_takes_the_rows_that_make_typ_measured(project, tmp_path):
     out = tmp_path / "datasheet.md"
     datasheet.write(project, out)
     text = out.read_text()
-    assert "make typ in runreso-typ.sim.typ (commit not recorded)" in text
+    assert "make typ in runreso.sim.typ (commit not recorded)" in text
     line = [line for line in text.splitlines() if line.startswith("| typ_sndr")][0]
     assert "| 65.71 | not run | not run | not run |" in line
-    assert "met by make typ in runreso-typ.sim.typ (commit not recorded), outside the check" in line
+    assert "met by make typ in runreso.sim.typ (commit not recorded), outside the check" in line
     assert "| ideal loop on the same input (dB) | 63.93 |" in text
 
     (project.build / "typ").mkdir()
     (project.build / "typ" / "commit").write_text("90a2761 clean\n")
     datasheet.write(project, out)
     assert "met by make typ on commit 90a2761, outside the check" in out.read_text()
+
+
+def test_datasheet_takes_the_record_from_the_check_that_ran_it(project, tmp_path):
+    check_folder = project.build / "signoff" / "runreso" / "spec" / "typ" / "tt"
+    write_figures(check_folder, {"sndr_db": 64.2, "ideal_sndr_db": 63.9, "power_mw": 1.74,
+                                 "v1_peak_v": 0.25, "v2_peak_v": 0.35})
+    spec = project.build / "signoff" / "runreso.sim.typ" / "spec"
+    write_figures(spec / "typ" / "tt", {"sndr_db": 50.0, "ideal_sndr_db": 63.9, "power_mw": 1.9,
+                                        "v1_peak_v": 0.25, "v2_peak_v": 0.35})
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\ntyp_sndr,tt,50.0,dB,schematic\n")
+    out = tmp_path / "datasheet.md"
+    datasheet.write(project, out)
+    text = out.read_text()
+    assert "| SNDR (dB) | 64.2 |" in text
+    assert "| SNDR (dB) | 50 |" not in text
+    assert "make typ" not in text.split("## Performance")[0].split("## Electrical characteristics")[0]
+    assert "no `make typ` run folder was found" not in text
+    assert "These figures are from the check of commit abc1234." in " ".join(text.split())

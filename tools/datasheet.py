@@ -161,7 +161,7 @@ class Paths:
         self.root = Path(root)
         self.build = Path(build) if build else self.root / "build"
         self.commit = self.build / "check" / "commit"
-        self.typ = Path(typ_folder) if typ_folder else self.build / "signoff" / "runreso-typ.sim.typ"
+        self.typ = Path(typ_folder) if typ_folder else self.build / "signoff" / "runreso.sim.typ"
         self.typ_commit = self.typ.parent.parent / "typ" / "commit"
         self.sndr = self.build / "sndr" / "sndr.csv"
 
@@ -250,6 +250,11 @@ def load_typ(paths, config):
     label = f"make typ on {runs.read_commit(paths.typ_commit)}" if paths.typ_commit.is_file() \
         else f"make typ in {paths.typ.name} (commit not recorded)"
     return runs.sim_run(config, paths.typ, label)
+
+
+def checked_typ(run):
+    """Whether the check itself ran the typ record, so that no make typ run is needed."""
+    return bool(runs.point_folders(run, "typ", run.config.typical))
 
 
 def corner_cells(row, run, corners):
@@ -593,7 +598,7 @@ def performance(paths, main, typ_run, commit):
 
 ### Typical record
 
-`make typ` runs the whole modulator on transistors at tt in normal mode: {typ.WARM_UP} warm-up cycles, then
+The typ bench runs the whole modulator on transistors at tt in normal mode: {typ.WARM_UP} warm-up cycles, then
 {typ.SAMPLES} samples of a -3 dBFS tone in bin {typ.TONE_BIN} with a Hann window. The ideal loop's SNDR on the same
 sampled input is given beside the circuit's.
 
@@ -680,7 +685,7 @@ def write(paths, out):
     if main is None:
         raise RunError("no check of signoff/runreso.toml")
     checks = [main] + [run for run in checks if run is not main]
-    typ_run = load_typ(paths, runs.config(paths.root / "signoff" / "long" / "typ.toml", paths.root))
+    typ_run = None if checked_typ(main) else load_typ(paths, main.config)
     inputs = [f"the check of {commit}"] + ([typ_run.label] if typ_run else []) + ["`make sndr`"]
     text = "\n\n".join([
         "# runreso",
@@ -690,7 +695,7 @@ def write(paths, out):
         pins(paths),
         conditions(paths, main.config),
         electrical_section(paths, commit, checks, typ_run),
-        performance(paths, main, typ_run, commit),
+        performance(paths, main, typ_run or (main if checked_typ(main) else None), commit),
         tm_section(paths, main),
         layout_section(paths),
     ])
@@ -700,7 +705,7 @@ def write(paths, out):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--build", help="the build folder of the check (default build)")
-    parser.add_argument("--typ", help="the make typ run folder (default build/signoff/runreso-typ.sim.typ)")
+    parser.add_argument("--typ", help="the make typ run folder (default build/signoff/runreso.sim.typ)")
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
     args = parser.parse_args()
     try:

@@ -139,7 +139,7 @@ def make(paths):
         raise RunError(str(error)) from None
     plot_ota1_loop(columns, printed["pm_dm_deg"], printed["ugf_dm_mhz"], source, doc / "ota1_loop.png")
 
-    typ_run = datasheet.load_typ(paths, runs.config(paths.root / "signoff" / "long" / "typ.toml", paths.root))
+    typ_run = main if datasheet.checked_typ(main) else datasheet.load_typ(paths, main.config)
     if typ_run is None:
         if not (doc / "spectrum.png").is_file():
             raise RunError(f"no make typ run in {paths.typ} and no committed doc/spectrum.png")
@@ -160,7 +160,7 @@ def make(paths):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--build", help="the build folder of the check (default build)")
-    parser.add_argument("--typ", help="the make typ run folder (default build/signoff/runreso-typ.sim.typ)")
+    parser.add_argument("--typ", help="the make typ run folder (default build/signoff/runreso.sim.typ)")
     args = parser.parse_args()
     try:
         make(datasheet.Paths(runs.ROOT, args.build, args.typ))
