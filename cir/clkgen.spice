@@ -59,7 +59,7 @@ xmlpa sl g1 vdd vdd sg13_lv_pmos w=4u l=0.13u
 xmlpb lat p1 sl vdd sg13_lv_pmos w=4u l=0.13u
 
 * summer reset, p2 and a copy of p2 delayed by four long-channel inverters
-* rs rises 2.4 ns after lat at ff_cold and 5.5 ns after it at ss_hot
+* rs rises 2.4 ns after lat at ff_cold and 5.3 ns after it at ss_hot
 xmd1n d1 p2b vss vss sg13_lv_nmos w=0.3u l=1.2u
 xmd1p d1 p2b vdd vdd sg13_lv_pmos w=0.6u l=1.2u
 xmd2n d2 d1 vss vss sg13_lv_nmos w=0.3u l=1.2u
@@ -75,8 +75,10 @@ xmrnb sr dl vss vss sg13_lv_nmos w=1u l=0.13u
 xmrpa rn p2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmrpb rn dl vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmrsn rs rn vss vss sg13_lv_nmos w=1u l=0.13u
-* a weak pull-up lets rs rise over about 1 ns, so that no single time step turns on every summer reset switch
-xmrsp rs rn vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+* rs rises through 20 kohm, over about 1.3 ns, so that no single time step turns on every summer reset switch,
+* and falls through the nmos alone. A weak pmos in place of the resistor stopped a run on the supply ramp.
+xmrsp ru rn vdd vdd sg13_lv_pmos w=2u l=0.13u
+xrr ru rs vss rppd w=0.5u l=40u
 
 * wire load estimate
 cw_g1 g1 vss 2f
