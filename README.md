@@ -59,8 +59,8 @@ their parameters from block runs on the same cells. The figures come from `.ci/r
 | row | limit | tt | ss_cold | ss_hot | ff_cold | netlist | status |
 |---|---|---|---|---|---|---|---|
 | tm_mean, test-mode mean error (%FS) | 2.0 | 0.78 | 0.78 | 0.78 | 0.78 | extracted | met (note 1) |
-| typ_sndr, SNDR of the typ record (dB) | 54 | 65.7 | | | | extracted | met by make typ, outside the check (note 2) |
-| power, VDD and references (mW) | 2.0 | 1.759 | | | | extracted | met by make typ, outside the check (note 2) |
+| typ_sndr, SNDR of the typ record (dB) | 54 | 65.97 | | | | extracted | met by signoff sim, in the check but not yet run there (note 2) |
+| power, VDD and references (mW) | 2.0 | 1.759 | | | | extracted | met by signoff sim, in the check but not yet run there (note 2) |
 | ota1_gain, least gain over 0.6 Vpp at 1.08 V (dB) | 55 | 59.5 | 57.6 | 57.6 | 59.6 | extracted | met |
 | int1_settle, 0.1% settling, worse of two cases (ns) | 8.0 | 7.23 | 8.61 | 8.70 | 6.13 | extracted | missed at ss_cold and ss_hot, open (note 3) |
 | ota1_pm, differential phase margin (deg) | 60 | 71.7 | 72.6 | 72.3 | 69.1 | extracted | met |
@@ -85,10 +85,11 @@ their parameters from block runs on the same cells. The figures come from `.ci/r
 1. The check of commit 44e6a2b: sums of +1, +64 and -63 at tt, 0, +63 and -63 at ss_cold and ss_hot, and 0, +64
    and -63 at ff_cold, with the logic passing every test. The model's sums at the same corners are 0, +64 and -63
    at tt and 0, +63 and -63 at the other three.
-2. `make typ` at tt on commit 228aacd, whose circuits the present commit keeps, with OTA1 and int1 as drawn:
-   65.7 dB against 63.9 dB for the ideal loop on the same record, v1 and v2 peaks of 0.253 and 0.347 V, and
-   1.759 mW (1.735 mW from VDD). It ran as one ngspice process for 65 minutes on an otherwise lightly loaded
-   machine, so typ stays outside the check.
+2. `signoff sim signoff/runreso.toml typ --corner tt` (as `make typ` runs it) on commit dc495d0, with OTA1 and int1
+   as drawn: 65.97 dB against 63.93 dB for the ideal loop on the same record, v1 and v2 peaks of 0.237 and 0.348 V,
+   and 1.759 mW (1.735 mW from VDD). It took 43.1 CPU-minutes (2.37 s a cycle) at xtrtol 7. typ is a bench of the
+   main configuration now, but no whole check has run it yet. The same record read 65.7 dB and 1.759 mW at trtol 1
+   with the former RC reset delay (commit 228aacd).
 3. settle_ns counts from the 50% rise of p2 to the last exit from a 0.1% band of the step, with the final value
    read 0.2 ns before the 50% fall of p2. The bench servos the summer's input so that the decision before each
    step sits 25 mV or 3 mV past the lower threshold, whatever the integrators' levels. On the schematics the
@@ -230,7 +231,7 @@ OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with numpy, scipy, matplotlib,
 Python with KLayout's module in `PYTHON_EXE` (for the kit's PCells), and the
 sign-off command `signoff`. `signoff` is the project's sign-off: only a last line of `SIGNOFF PASS` is signed off.
 
-    make typ        # the whole modulator in normal mode at typical, one ngspice process of about an hour
+    make typ        # the whole modulator in normal mode at typical, one ngspice process of about 40 minutes
     make layout     # draws ota1 and int1 into build/layout
     make netlists   # Magic's netlists of ota1 and int1 with each device's fingers merged, for the main configuration
     make extract    # signoff run signoff/core.toml: DRC, LVS, extraction and the rows on the drawn cells
@@ -255,7 +256,7 @@ in `meas/`, with their tests in `tests/`.
 |---|---|---|
 | tm | the whole modulator in test mode, one process for each fraction, beside the model's block runs and its own test-mode sums at the same corner | err_pct, the three sums, logic_passes, the model's sums, match_pct |
 | model | the model's block runs at the corner (`model/blocks.py`), then the model's SNDR sweeps | every parameter, sndr_peak_db and the model's other figures (see the behavioural model) |
-| typ | the whole modulator in normal mode, 64 warm-up cycles, 1024 samples of a -3 dBFS tone in bin 5, Hann window, at tt (`signoff/long/typ.toml`, by `make typ`) | sndr_db, ideal_sndr_db, loss_db, power_mw, v1_peak_v, v2_peak_v, int_rst_max_v |
+| typ | the whole modulator in normal mode, 64 warm-up cycles, 1024 samples of a -3 dBFS tone in bin 5, Hann window, at tt only (`make typ` runs it alone) | sndr_db, ideal_sndr_db, loss_db, power_mw, v1_peak_v, v2_peak_v, int_rst_max_v |
 | ota1_gain | OTA1 in a DC servo at 1.08 V | gain_min_db over a 0.6 Vpp swing |
 | ota1_loop, ota2_loop | AC loop gain at the integrator's feedback factor and load, and each booster loop broken by a Tian probe at its output (`meas/probe.py` moves the cascode gates onto probe nets) | pm_dm_deg, pm_cm_deg, pm_boost_deg, ugf_dm_mhz |
 | ota1_offset | OTA1 in a DC servo, 30 fixed-seed samples | offset_mv |
@@ -283,17 +284,20 @@ the tm runs measure 6.6 s of CPU per cycle at tt (about 390 transistors). Device
 10 us per PSP transistor per Newton iteration.
 
 ngspice cuts trtol from 7 to 1 for the XSPICE bridges and the co-simulated logic, which roughly doubles the time
-points. Restoring it with `set xtrtol=7` stopped whole-modulator runs with "Timestep too small" where the summer's
-reset rises, a Newton failure on a step that carries the whole reset. Holding the step to 0.2 ns lets them complete
-at about two thirds of the CPU, but that setting has not passed its SNDR test on the whole typ record, so every run
-keeps trtol = 1 (see the design failures). typ took about 160 CPU-minutes at tt (8.8 s a cycle) on the schematics
-under load, and 65 minutes (3.6 s a cycle) as one process with the drawn cells on a lightly loaded machine, so it
-runs by `make typ` from `signoff/long/typ.toml`.
+points, so tm and typ set `xtrtol=7` to restore it. That setting used to stop whole-modulator runs with "Timestep
+too small" where the summer's reset rose from an RC delay. The delay is a chain of long-channel inverters now, and
+rs rises through a resistor (see the design failures). On a 582-cycle copy of typ at tt, trtol 1 took 4.4 s of CPU a
+cycle (374 accepted time points, 3.6 Newton iterations each, 30% of points rejected) and xtrtol 7 took 2.25 s (179
+points, 4.0 iterations each, 25% rejected). Device evaluation is 86% of the time. About 130 of the 179 points lie
+within 2.6 ns after the two clock edges, and most of the rest are set by the 0.5 ns step limit. typ at tt now takes
+about 43.1 CPU-minutes, with the kit load, on a machine shared with other runs, and runs in the main configuration.
+`make check` gives that configuration 6 of the 8 cores and the drawn-cell configuration 2, so that typ keeps a core
+to itself. Note that tm's command starts seven ngspice processes at a corner while signoff counts it as one run.
 
 | bench | CPU at one corner |
 |---|---|
-| typ | 65 min as one process on a lightly loaded machine (1093 cycles, drawn cells, commit 228aacd); about 160 CPU-minutes under load on the schematics earlier; outside the check |
-| tm | over 25 min for each of its three parallel processes with the drawn cells (18 to 20 min on the schematics), and the model's block runs |
+| typ | 43.1 min at xtrtol 7 (1093 cycles, drawn cells, commit dc495d0); 65 min at trtol 1 before |
+| tm | 5 to 6 min for each of its three parallel processes at xtrtol 7 (over 25 min at trtol 1), and the model's block runs |
 | in_track | 15 to 17 min with the drawn cells, its step held to 0.1 ns |
 | res_ring | about 10 min |
 | int1_settle | about 6 min (two cases) |

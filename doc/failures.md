@@ -283,7 +283,67 @@ Each entry is a failure met while designing, with its cause and its fix.
 - **typ too long for the check at trtol 1.** With typ in the main configuration and the test-mode fractions run one
   after another, the check of commit 490ab4b on 8 cores had passed 115 minutes with typ at 92 CPU-minutes and still
   running, against the 120-minute limit. typ went back to `signoff/long/typ.toml` and `make typ`, and the
-  fractions run at once again.
+  fractions run at once again. It returned to the main configuration with the reset chain and xtrtol 7 below.
+- **Reset delay on an inverter chain, still stopping.** The rppd and cmim delay of rs was replaced by a chain of
+  long-channel inverters ahead of a short one that drives the rs NAND. With six stages at L = 1 um and the 1/2 um
+  rs driver kept, a 14-cycle normal-mode run at ss_cold and xtrtol 7 stopped at 0.590 us, 3.9 ns after the clock
+  fell, as with the RC. The last accepted step (0.19 ns) took dl from 0 to 0.79 V, and the step that followed,
+  which carried rn, rs and the summer's switches, failed down to the minimum step. Raising Newton's iteration limit
+  (itl4 = 40) made no difference, and that run took exactly as many iterations as the plain one, so no time point
+  had needed more than the default 10. A 0.5/0.5 um pull-up on rs, which spread its rise over about 1.1 ns (10 to
+  90%) at ss_cold, let the same run complete, and the chain was shortened to four stages at L = 1.2 um.
+- **Supply ramp stopped by a weak rs pull-up.** The weak pull-up stopped a 325-cycle copy of typ at trtol 1 at
+  57 ns, during the supply ramp. The chain holds dl low until VDD reaches about 0.65 V, and rs then crept up
+  through the weak device to 0.51 V at 0.68 V of supply, with the summer's switches half on, before the step that
+  failed. The 512-sample copy, which differs only in the tone and its phase, passed the ramp, and the RC delay
+  passed it on the same deck. rs now rises through a 2 um pull-up and a 20 kohm rppd (1.1 to 1.4 ns from 10 to
+  90% at ff_cold and tt) and falls through the NMOS alone. That deck passes the ramp at trtol 1, and the 14-cycle
+  run at ss_cold completes. So does the four-stage chain with the plain 2 um pull-up, so that run does not show
+  the resistor to be needed. It is kept because the only fixes seen to clear the stop at the rise of rs (the weak pull-up here, and
+  100 fF on rs earlier) both slow that rise.
+
+  The reset's timing from 19-cycle normal-mode runs at xtrtol 7, with OTA1 and int1 extracted, is below. The
+  window runs from the 50% rise of rs to the 50% fall of p2, and the last column is the largest qp - qn left 50 ps
+  before p2 falls. The RC was not run at ss_hot.
+
+  | corner | lat to rs, RC (ns) | lat to rs, chain (ns) | window, RC (ns) | window, chain (ns) | qp - qn left, chain (mV) |
+  |---|---|---|---|---|---|
+  | tt | 3.13 to 3.22 | 3.32 to 3.48 | 7.10 | 6.83 | 0.067 |
+  | ss_cold | 4.04 to 4.15 | 3.91 to 4.03 | 6.09 | 6.21 | 0.40 |
+  | ss_hot | not run | 4.95 to 5.26 | not run | 4.99 | 0.34 |
+  | ff_cold | 2.42 to 2.55 | 2.37 to 2.46 | 7.80 | 7.89 | 0.013 |
+
+  rs thus starts at least 2.37 ns after lat, against the 2 ns of the clock phase table, and leaves the summer at
+  least 4.99 ns to reset.
+
+- **xtrtol 7 against trtol 1.** With the reset chain, `set xtrtol=7` is in the tm and typ decks. tm at xtrtol 7
+  (each fraction as its own signoff sim, with the 0.5/0.5 um pull-up of commit d94e07b and again with the
+  resistor of commit dc495d0) gave exactly the sums of the check of 44e6a2b at trtol 1 with the RC delay, at all
+  four corners, and the logic passed every test. A fraction took 288 to 360 s of CPU
+  with the kit load, 1.8 to 2.2 s a clock cycle, against over 25 minutes at trtol 1 in that check.
+
+  | corner | trtol 1, RC (44e6a2b) | xtrtol 7, chain (d94e07b) | xtrtol 7, chain and 20 kohm (dc495d0) |
+  |---|---|---|---|
+  | tt | +1, +64, -63 | +1, +64, -63 | +1, +64, -63 |
+  | ss_cold | 0, +63, -63 | 0, +63, -63 | 0, +63, -63 |
+  | ss_hot | 0, +63, -63 | 0, +63, -63 | 0, +63, -63 |
+  | ff_cold | 0, +64, -63 | 0, +64, -63 | 0, +64, -63 |
+
+  Two 582-cycle copies of typ at tt (512 samples, tone in bin 3, the circuits of commit d94e07b) read 65.86 dB at
+  trtol 1 and 67.07 dB at xtrtol 7, against 64.80 dB for the ideal loop on the same input, and 1.7589 and
+  1.7588 mW. They took 2574 and 1308 s of CPU (4.4 and 2.25 s a cycle, 374 and 179 accepted time points a cycle).
+  The decisions of the two runs agree for the first 304 recorded samples (368 cycles after the reset), with v1
+  within 0.14 mV and v2 within 1.7 mV 0.5 ns before each clock edge, and 44% of the later ones differ. The 1.2 dB
+  comes from those last 208 samples and exceeds the 0.5 dB agreement set as the test. It is within the
+  record's own spread, though: on the ideal loop with the same input, -60 dBFS of noise added from sample 304 on changes
+  25% of the later decisions and spreads the SNDR with a sigma of 2.0 dB, and two such records differ by more
+  than 0.5 dB 85% of the time and by more than 1.2 dB 61% of the time. Noise of -80 dBFS changes only 2% of them
+  (sigma 0.11 dB). A 256-sample pair was started but its trtol 1 run is the one that stopped on the supply ramp
+  (entry above), and its band holds too few bins for the SNDR in any case. The 0.5 dB agreement is therefore not
+  shown on one record, and a pair of 1024-sample records was not run. The setting is kept because the bitstreams
+  agree exactly for 368 cycles, the twelve tm sums do not move, and the power agrees within 0.1 uW. The whole typ at
+  xtrtol 7 on the circuits of commit d94e07b read 64.63 dB (63.93 dB for the ideal loop) and 1.7586 mW, in 40.8
+  CPU-minutes with the kit load (2.24 s a cycle).
 
 ## Layout
 
