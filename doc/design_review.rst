@@ -115,15 +115,16 @@ Review of the first circuit
      - serious
      - The power is measured by ``meas`` commands inside the control block, and no deck that runs from its control
        block has ``.meas`` lines. typ prints the implementation loss (ideal_sndr_db - sndr_db) as loss_db.
-     - typ at tt by ``make typ`` (``signoff/long/typ.toml``). It ran in the check for one commit, which then passed
-       115 minutes against the check's 120, so it stays outside the check while trtol is 1 (pending).
+     - typ at tt in ``signoff/runreso.toml`` (``make typ`` runs it alone), since the review of the drawn core.
    * - Every deck with the logic runs at trtol = 1, which ngspice forces for XSPICE devices, and doubles the CPU
        time. With ``set xtrtol=7`` the test-mode runs at ss_cold stopped with "Timestep too small" 3.96 ns after
        the clock fell, at the rise of rs.
      - moderate
-     - Not fixed. Squaring the RC-delayed edge moved the stop without removing it, and xtrtol = 3 stops at the
-       same place, so every run keeps trtol = 1.
-     - tm at every corner in ``signoff/runreso.toml``. The attempts are recorded in the design failures.
+     - Squaring the RC-delayed edge moved the stop without removing it, and xtrtol = 3 stopped at the same place.
+       Fixed at the review of the drawn core (its table below): the delay is a chain of inverters, and tm and
+       typ run at xtrtol 7.
+     - tm at every corner and typ at tt in ``signoff/runreso.toml``. The attempts are recorded in the design
+       failures.
    * - The comparators decide late at ss_cold. Their preamp tails came from an rppd, so the local bias fell to
        about 3.5 uA there, and a decision 1 mV past a threshold took about 1.45 ns from the rise of lat, later
        than the DAC's start. int1_settle only applied large steps, which decide in about 1.0 ns.
@@ -155,3 +156,61 @@ Review of the first circuit
      - minor
      - The control levels and the input common mode ramp with the supply.
      - The three benches in ``signoff/runreso.toml``, whose runs print no such note.
+
+Review of the drawn core
+------------------------
+
+The netlists and benches of commit 228aacd were read once the core was drawn. Part of what misses there lies in
+the circuits, and one met row was judged at an operating point that the circuit never reaches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - OTA1's outputs settle 60 mV under VCM at ss_cold on the schematic and up to 160 mV under it as drawn,
+       because ctl balances away from vbp, to which the CMFB's sampling capacitors were refreshed, and the sc-net
+       wiring multiplies that error. ota1_gain held ctl with an ideal source at VCM, so it measured a gain that
+       the clocked circuit does not have (38.5 dB at the drawn common mode at ss_cold).
+     - serious
+     - The sc side is refreshed to cref, the output of a 1/16 replica of one OTA1 half that drives its own
+       control gate. The sampling capacitors are 160 fF, cc is 94 fF and the gates on ctl are 4/2 um. The top
+       sources and their cascodes are 1.5 times wider and vbpc is higher, for the headroom at VCM + 30 mV.
+     - Rows ota1_cm (int1_settle) and ota1_cm_track (in_track), at most 30 mV at every corner. ota1_gain takes
+       its least gain with the output common mode servoed to VCM - 30 mV, VCM and VCM + 30 mV.
+   * - bsw4's boosted gate stood 0.77 to 0.84 V over the Cs1 plate at ss_cold as drawn. The n-wells of its
+       top-plate devices sit on the top plate, and neither PSP nor Magic gives their junction. A 4 um
+       input-to-bottom-plate device cost 33 dB of in_track at ss_cold with no known cause.
+     - serious
+     - One well for both devices, carried in the schematic as the kit's well junction, and a 22 um boost
+       capacitor. The cliff was a turn-off race, in which the input device held the bottom plate up against a
+       2 um bottom-plate device, so the switch stayed on into p2. That device is 6 um now. bsw got the well
+       junction and a 9 um boost capacitor.
+     - sw_ron prints the least boosted gate-to-plate voltage and the turn-off time of bsw and bsw4 with bsw4's
+       drawn wiring added as capacitors. bsw_bottom_min and in_track at every corner.
+   * - The well junctions in the schematic stopped LVS and extraction of int1, since Magic extracts no well
+       junction and the drawing has no device for it.
+     - moderate
+     - `make layout` writes the schematics less their well diodes. signoff/core.toml matches the drawing against
+       those, and layout/merge.py adds the diodes back to the netlists that the main configuration simulates.
+     - LVS and extraction of both cells in signoff/core.toml.
+   * - OTA1's offset read 0.82 mV on the schematic against 1.0 mV, with a spread of about 13% over 30 samples, so
+       the row passed or failed by the draw.
+     - moderate
+     - Runs with mismatch on one group of devices at a time gave 0.47 mV each for the pair and the booster stack.
+       The pair is 1.5 times wider (0.684 mV on the schematic).
+     - ota1_offset.
+   * - typ was outside the check. It ran at trtol 1 for 65 minutes, because xtrtol 7 stopped where the summer's
+       reset rose from an RC delay.
+     - moderate
+     - The reset delay is a chain of four long-channel inverters, and rs rises through a resistor. tm and typ
+       run at xtrtol 7, with the tm sums unchanged at the four corners. typ is in signoff/runreso.toml at tt.
+     - typ_sndr and power in the check. The README gives typ's CPU time per cycle.
+   * - signoff's table marks the rows of the main configuration "on the schematic", though OTA1 and int1 are
+       simulated there as drawn.
+     - minor
+     - The key that signoff labels as extracted gave the same label at twice the CPU, so the merged netlists stay.
+     - A 'tool:' row on the pending list. The README's results table names each row's netlist.
