@@ -14,10 +14,10 @@ xn1 vbp ibias vss vss sg13_lv_nmos w=5.2u l=2u
 xp1 vbp vbp vdd vdd sg13_lv_pmos w=7u l=0.5u
 
 * pmos cascode gate
-* vbpc leaves the top sources just in saturation, which raises their output
+* vbpc sits one cascode vsg plus about 0.25 v under vdd, which raises the top sources' output
 * resistance and still leaves the upper swing
 xn2 vbpc ibias vss vss sg13_lv_nmos w=5.2u l=2u
-xp2 vbpc vbpc vdd vdd sg13_lv_pmos w=3.0u l=1u
+xp2 vbpc vbpc vdd vdd sg13_lv_pmos w=2.2u l=1u
 
 * booster cascode gate
 * about 0.25 v above the booster cs drain saturation, at 5 ua

@@ -18,16 +18,14 @@ xmc2 outn gn xn vss sg13_lv_nmos w=56.4u l=0.25u ng=4
 
 * top sources and their cascodes
 * Only the smaller source of each pair is under common-mode control, so the control node
-* carries a small gate against the cmfb capacitors. At 1.5 times their first widths, with vbpc
-* raised (the bias diode 3.0 from 2.2 um), the top of the swing at vcm + 30 mv has the headroom
-* it lacked at ss_hot, where the gain rose from 51.9 to 55.6 db.
-xmp1 yp vbp vdd vdd sg13_lv_pmos w=146.5u l=0.5u ng=25
-xmp2 yn vbp vdd vdd sg13_lv_pmos w=146.5u l=0.5u ng=25
-xmr1 yp ctl vdd vdd sg13_lv_pmos w=102.75u l=0.5u ng=15
-xmr2 yn ctl vdd vdd sg13_lv_pmos w=102.75u l=0.5u ng=15
-* low vdsat for the upper swing
-xmq1 outp vbpc yp vdd sg13_lv_pmos w=462u l=0.25u ng=33
-xmq2 outn vbpc yn vdd sg13_lv_pmos w=462u l=0.25u ng=33
+* carries a small gate against the cmfb capacitors.
+xmp1 yp vbp vdd vdd sg13_lv_pmos w=97.75u l=0.5u ng=17
+xmp2 yn vbp vdd vdd sg13_lv_pmos w=97.75u l=0.5u ng=17
+xmr1 yp ctl vdd vdd sg13_lv_pmos w=68.5u l=0.5u ng=10
+xmr2 yn ctl vdd vdd sg13_lv_pmos w=68.5u l=0.5u ng=10
+* gm/id 18.5 at 245 ua, low vdsat for the upper swing
+xmq1 outp vbpc yp vdd sg13_lv_pmos w=308u l=0.25u ng=22
+xmq2 outn vbpc yn vdd sg13_lv_pmos w=308u l=0.25u ng=22
 
 * cascode boosters
 * The folding node settles where the cs device carries its load current, at the threshold
@@ -67,9 +65,9 @@ xrs rx vbn vss vss sg13_lv_nmos w=15.9u l=2u ng=3
 * 5 mv of the balance point at the four corners.
 xrc1 cref gp rx vss sg13_lv_nmos w=2.2u l=0.25u
 xrc2 cref gn rx vss sg13_lv_nmos w=2.2u l=0.25u
-xrp ry vbp vdd vdd sg13_lv_pmos w=9.16u l=0.5u
-xrr ry cref vdd vdd sg13_lv_pmos w=6.42u l=0.5u
-xrq cref vbpc ry vdd sg13_lv_pmos w=28.9u l=0.25u
+xrp ry vbp vdd vdd sg13_lv_pmos w=6.11u l=0.5u
+xrr ry cref vdd vdd sg13_lv_pmos w=4.28u l=0.5u
+xrq cref vbpc ry vdd sg13_lv_pmos w=19.25u l=0.25u
 
 * switched-capacitor common-mode feedback
 * The sampling capacitors are refreshed to vcm and cref in p2 and shared in p1, so they load

@@ -177,8 +177,8 @@ the circuits, and one met row was judged at an operating point that the circuit 
        the clocked circuit does not have (38.5 dB at the drawn common mode at ss_cold).
      - serious
      - The sc side is refreshed to cref, the output of a 1/16 replica of one OTA1 half that drives its own
-       control gate. The sampling capacitors are 160 fF, cc is 94 fF and the gates on ctl are 4/2 um. The top
-       sources and their cascodes are 1.5 times wider and vbpc is higher, for the headroom at VCM + 30 mV.
+       control gate. The sampling capacitors are 160 fF, cc is 94 fF and the gates on ctl are 4/2 um. The gain
+       at VCM + 30 mV at ss_hot is still short of its row (pending).
      - Rows ota1_cm (int1_settle) and ota1_cm_track (in_track), at most 30 mV at every corner. ota1_gain takes
        its least gain with the output common mode servoed to VCM - 30 mV, VCM and VCM + 30 mV.
    * - bsw4's boosted gate stood 0.77 to 0.84 V over the Cs1 plate at ss_cold as drawn. The n-wells of its

@@ -196,11 +196,15 @@ Each entry is a failure met while designing, with its cause and its fix.
   the top sources 0.24 V against 0.19 V, so 1.08 V leaves too little room above VCM + 0.18 V. Trials on the
   schematic at ss_hot (least gain at VCM + 30 mV, signoff sim of ota1_gain): vbpc raised alone (the bias diode
   from 2.2 to 3.3, 4.4 and 6.6 um) gave 52.9 dB and then less, and at 3.3 um took the VCM - 30 mV case to
-  56.1 dB; the cascodes 1.5 times wider gave 51.7 dB; the top sources 1.5 times wider gave 52.6 dB; both 1.5
-  times wider gave 52.3 dB. Both wider with the bias diode at 2.75, 3.0 and 3.3 um gave 55.0, 55.6 and 55.9 dB,
-  with 58.5 dB at 3.0 um and 57.8 dB at 3.3 um at ss_cold. OTA1 keeps both 1.5 times wider and the diode at
-  3.0 um: 59.7, 58.5, 55.6 and 60.2 dB at tt, ss_cold, ss_hot and ff_cold, with the OTA1 and OTA2 phase margins
-  at least 66 degrees (booster) and 77 degrees (differential) on the schematics.
+  56.1 dB; the cascodes 1.5 times wider gave 51.7 dB; the top sources 1.5 times wider gave 52.6 dB. Both 1.5
+  times wider with the bias diode at 3.0 um gave 55.6 dB, and 58.5 to 60.2 dB at the other corners, with the
+  phase margins kept. That change was withdrawn. The wider top sources on vbp carried 1.5 times the current
+  at the same gate voltage, more than the sinks take less half the tail, so ctl could no longer balance the
+  top: int1_settle read 137 to 444 mV of output common mode error in the check of commit 26b8cb6, and 524.6 mV at
+  ff_cold on the schematic, where the previous sizes read 26.4 mV. The DC servo of ota1_gain hides this, since it
+  drives ctl from an ideal source. More headroom at the top needs a lower saturation voltage at the same current,
+  that is, the top sources on a gate of their own or a longer cascode stack at a higher supply, which this
+  round left open.
 - **Offset at the schematic row's edge.** Runs of the offset deck with mismatch on one group of devices at a
   time (30 seeds each) gave sigmas of 0.47 mV for the pair, 0.47 mV for the booster's common-source stack, 0.39
   mV for the sinks and 0.38 mV for the top sources. The pair is now 1.5 times wider, and ota1_offset reads 0.684
