@@ -34,13 +34,18 @@ def phase_window(edges, rises, falls, cycle, name):
     return start[0], end[0]
 
 
-def analyse(columns, vdd):
+def clock_and_p2(columns, level):
+    """The record's time, the clock's rising edges and the rises and falls of p2."""
     time = record.column(columns, "time")
-    level = vdd / 2
     edges = record.crossings(time, record.column(columns, "clk"), level, rising=True)
     p2 = record.column(columns, "p2")
-    p2_rise = record.crossings(time, p2, level, rising=True)
-    p2_fall = record.crossings(time, p2, level, rising=False)
+    return (time, edges, record.crossings(time, p2, level, rising=True),
+            record.crossings(time, p2, level, rising=False))
+
+
+def analyse(columns, vdd):
+    level = vdd / 2
+    time, edges, p2_rise, p2_fall = clock_and_p2(columns, level)
     p1_rise = record.crossings(time, record.column(columns, "p1"), level, rising=True)
     lat_rise = record.crossings(time, record.column(columns, "lat"), level, rising=True)
     v1 = record.column(columns, "v1")
@@ -84,13 +89,8 @@ def analyse(columns, vdd):
 
 def common_mode_mv(columns, vdd, first=CM_FIRST):
     """Largest |output common mode - VCM| at the end of p2, from cycle first to the last whole p2."""
-    time = record.column(columns, "time")
+    time, edges, p2_rise, p2_fall = clock_and_p2(columns, vdd / 2)
     cm = record.column(columns, "cm1")
-    level = vdd / 2
-    edges = record.crossings(time, record.column(columns, "clk"), level, rising=True)
-    p2 = record.column(columns, "p2")
-    p2_rise = record.crossings(time, p2, level, rising=True)
-    p2_fall = record.crossings(time, p2, level, rising=False)
     ends = []
     for cycle in range(first, len(edges) - 1):
         _, end = phase_window(edges, p2_rise, p2_fall, cycle, "p2")
