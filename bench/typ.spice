@@ -42,6 +42,8 @@ cfail fail 0 50f
 * the bridges and the logic make ngspice cut trtol to 1, which doubles the time points, so the default is restored
 set xtrtol=7
 run
+* CPU time and time points of the run, read for the README's time per clock cycle
+rusage totaltime trantime tranpoints traniter
 
 * supply and reference power over the record
 * measured here, as .meas lines beside a control block make ngspice run the deck twice

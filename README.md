@@ -49,74 +49,74 @@ Switch cells shared by the integrators and the summer are in `cir/sw.spice`.
 ## Results
 
 The rows are judged at tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C). OTA1 and
-int1 are simulated as drawn, from their extracted netlists (capacitance only), in every bench of both
-configurations. The other blocks are schematics of sg13_lv transistors with the kit's resistors and capacitors,
-so signoff's own table marks the rows of `signoff/runreso.toml` that hold them as schematic. The model's rows take
-their parameters from block runs on the same cells. The figures come from `.ci/run` in a clean clone of commit
-44e6a2b (both configurations side by side, 35 minutes on 8 cores), except typ and power (note 2). The
-[datasheet](doc/datasheet.md) gives every figure of that check at every corner, with the model's and its plots.
+int1 are simulated as drawn, from their extracted netlists (capacitance only, with the well diodes of the
+schematic added), in every bench of both configurations. The other blocks are schematics of sg13_lv transistors
+with the kit's resistors and capacitors, so signoff's own table marks the rows of `signoff/runreso.toml` that hold
+them as schematic (a 'tool:' row on the pending list). The model's rows take their parameters from block runs on
+the same cells. The figures come from `.ci/run` in a clean clone of commit 6fb8e3c (both configurations side by
+side, typ included, 73 minutes on 8 cores), whose circuits the present commit keeps. That check ended
+SIGNOFF FAIL on one item: the planted fault ota1_unboosted_cascode cannot be shown while ota1_gain misses without
+it, so it is now on the pending list. The
+[datasheet](doc/datasheet.md) gives the figures of the check of commit 44e6a2b, before the repairs of this round.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | netlist | status |
 |---|---|---|---|---|---|---|---|
 | tm_mean, test-mode mean error (%FS) | 2.0 | 0.78 | 0.78 | 0.78 | 0.78 | extracted | met (note 1) |
-| typ_sndr, SNDR of the typ record (dB) | 54 | 65.97 | | | | extracted | met by signoff sim, in the check but not yet run there (note 2) |
-| power, VDD and references (mW) | 2.0 | 1.759 | | | | extracted | met by signoff sim, in the check but not yet run there (note 2) |
-| ota1_gain, least gain over 0.6 Vpp at 1.08 V and VCM +- 30 mV (dB) | 55 | 57.9 | 57.5 | 51.9 | 59.5 | schematic | missed at ss_hot, open (note 9) |
-| int1_settle, 0.1% settling, worse of two cases (ns) | 8.0 | 7.65 | 8.44 | 8.67 | 6.94 | extracted | missed at ss_cold and ss_hot, open (notes 3 and 9) |
-| ota1_cm, OTA1's output common mode against VCM, settling bench (mV) | 30 | 14.7 | 12.8 | 3.5 | 25.4 | extracted | met (note 9) |
-| ota1_cm_track, the same in the tracking bench (mV) | 30 | | 13.0 | | | extracted | met at ss_cold, other corners not run (note 9) |
-| ota1_pm, differential phase margin (deg) | 60 | 77.0 | 77.1 | 77.4 | 75.1 | schematic | met (note 9) |
-| ota1_cmfb_pm (deg) | 45 | 108.5 | 105.2 | 104.2 | 114.2 | schematic | met (note 9) |
-| ota1_boost_pm, worse booster loop (deg) | 60 | 67.2 | 71.6 | 67.1 | 69.6 | schematic | met (note 9) |
+| typ_sndr, SNDR of the typ record (dB) | 54 | 63.09 | | | | extracted | met in the check (note 2) |
+| power, VDD and references (mW) | 2.0 | 1.800 | | | | extracted | met in the check (note 2) |
+| ota1_gain, least gain over 0.6 Vpp at 1.08 V and VCM +- 30 mV (dB) | 55 | 57.9 | 57.5 | 51.9 | 59.5 | extracted | missed at ss_hot, open (note 3) |
+| ota1_cm, OTA1's output common mode against VCM, settling bench (mV) | 30 | 15.2 | 12.8 | 3.5 | 25.4 | extracted | met |
+| ota1_cm_track, the same in the tracking bench (mV) | 30 | 13.8 | 13.0 | 3.4 | 23.4 | extracted | met |
+| int1_settle, 0.1% settling, worse of two cases (ns) | 8.0 | 7.65 | 8.45 | 8.68 | 6.94 | extracted | missed at ss_cold and ss_hot, open (note 4) |
+| ota1_pm, differential phase margin (deg) | 60 | 70.9 | 72.2 | 71.6 | 69.2 | extracted | met |
+| ota1_cmfb_pm (deg) | 45 | 110.2 | 105.6 | 106.3 | 114.4 | extracted | met |
+| ota1_boost_pm, worse booster loop (deg) | 60 | 73.6 | 76.1 | 74.3 | 74.8 | extracted | met |
 | ota2_pm (deg) | 60 | 81.4 | 82.2 | 82.5 | 78.6 | schematic | met |
 | ota2_cmfb_pm (deg) | 45 | 102.0 | 104.5 | 103.6 | 102.4 | schematic | met |
 | ota2_boost_pm, worse booster loop (deg) | 60 | 65.8 | 72.4 | 66.4 | 66.5 | schematic | met |
-| quant_offset_upper, sigma of 30 samples (mV) | 12 | 4.94 | | | | schematic | met, tt only |
-| quant_offset_lower, sigma of 30 samples (mV) | 12 | 5.43 | | | | schematic | met, tt only |
-| ota1_offset, sigma of 30 samples (mV) | 1.0 | 0.703 | | | | extracted | met (notes 4 and 9) |
-| res_ring_f0, resonator zero (kHz) | 550 to 605 | 665.8 | 654.9 | 656.4 | 676.9 | extracted | missed, open (note 5) |
-| res_ring_decay, per cycle (%) | 0.2 | 0.034 | 0.059 | 0.056 | 0.039 | extracted | met |
-| in_track_sndr, sampled input over Nyquist (dB) | 70 | 86.5 | 70.7 | 72.2 | 87.7 | extracted | met at ss_cold on the new OTA1, other corners not rerun (notes 6 and 9) |
-| int1_track_sndr, drawn int1 (dB) | 70 | 78.2 | 61.5 | 69.3 | 82.8 | extracted | missed at ss_cold and ss_hot, open (note 6) |
-| bsw_bottom_min, lowest bootstrap bottom plate (V) | -0.2 | -0.094 | -0.175 | -0.116 | -0.074 | schematic | met (note 7) |
+| quant_offset_upper, sigma of 30 samples (mV) | 12 | 4.70 | | | | schematic | met, tt only |
+| quant_offset_lower, sigma of 30 samples (mV) | 12 | 4.00 | | | | schematic | met, tt only |
+| ota1_offset, sigma of 30 samples (mV) | 1.0 | 0.703 | | | | extracted | met (note 5) |
+| res_ring_f0, resonator zero (kHz) | 550 to 605 | 666.1 | 654.4 | 657.8 | 676.7 | extracted | missed, open (note 6) |
+| res_ring_decay, per cycle (%) | 0.2 | 0.033 | 0.056 | 0.063 | 0.036 | extracted | met |
+| in_track_sndr, sampled input over Nyquist (dB) | 70 | 85.4 | 71.7 | 76.1 | 86.2 | extracted | met (note 7) |
+| int1_track_sndr, drawn int1 (dB) | 70 | 85.0 | 67.5 | 77.9 | 85.4 | extracted | missed at ss_cold, open (note 7) |
+| bsw_bottom_min, lowest bootstrap bottom plate (V) | -0.2 | -0.090 | -0.153 | -0.101 | -0.074 | schematic | met (note 8) |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | RTL | met |
 | flow_routed, flow_setup, flow_hold | 0 | 0, 6.19 ns, 0.098 ns | | | | routed | met |
-| sndr_model, peak SNDR, worst of three dead zones (dB) | 58 | 59.86 | 60.34 | 59.75 | 59.64 | model | met (note 8) |
-| model_match, model against transistors in test mode (%FS) | 1.0 | 0.78 | 0 | 0 | 0.78 | model | met (note 1) |
+| sndr_model, peak SNDR, worst of three dead zones (dB) | 58 | 60.02 | 60.19 | 59.35 | 60.25 | model | met (note 9) |
+| model_match, model against transistors in test mode (%FS) | 1.0 | 0 | 0.78 | 0.78 | 0.78 | model | met (note 1) |
 
-1. The check of commit 44e6a2b: sums of +1, +64 and -63 at tt, 0, +63 and -63 at ss_cold and ss_hot, and 0, +64
-   and -63 at ff_cold, with the logic passing every test. The model's sums at the same corners are 0, +64 and -63
-   at tt and 0, +63 and -63 at the other three.
-2. `signoff sim signoff/runreso.toml typ --corner tt` (as `make typ` runs it) on commit dc495d0, with OTA1 and int1
-   as drawn: 65.97 dB against 63.93 dB for the ideal loop on the same record, v1 and v2 peaks of 0.237 and 0.348 V,
-   and 1.759 mW (1.735 mW from VDD). It took 43.1 CPU-minutes (2.37 s a cycle) at xtrtol 7. typ is a bench of the
-   main configuration now, but no whole check has run it yet. The same record read 65.7 dB and 1.759 mW at trtol 1
-   with the former RC reset delay (commit 228aacd).
-3. settle_ns counts from the 50% rise of p2 to the last exit from a 0.1% band of the step, with the final value
+1. Sums of 0, +64 and -63 at tt, ss_cold and ss_hot and +1, +64 and -63 at ff_cold, with the logic passing every
+   test. The model's sums are 0, +64 and -63 at tt and 0, +63 and -63 at the other three corners.
+2. typ runs at tt only (the specification's typical condition) in the same check: sndr_db 63.09 dB against
+   ideal_sndr_db 63.93 dB for the loop's equations on the same record, so 0.84 dB of implementation loss, with
+   v1 and v2 peaks of 0.221 and 0.359 V. The power is 1.800 mW, 1.775 mW of it from VDD. One record's phase says
+   little about the 58 dB row, which the model judges over phases and dead zones (note 9).
+3. ota1_gain servos ctl so that the outputs' common mode sits at VCM - 30 mV, VCM and VCM + 30 mV. At ss_hot it
+   reads 58.1, 55.7 and 51.9 dB there, on the schematic and as drawn alike (the extraction adds capacitance only).
+   At the top of the swing the PMOS cascode runs out of headroom at 1.08 V. The attempts are on the pending list
+   and in the design failures. The phase margins come from the same check.
+4. settle_ns counts from the 50% rise of p2 to the last exit from a 0.1% band of the step, with the final value
    read 0.2 ns before the 50% fall of p2. The bench servos the summer's input so that the decision before each
    step sits 25 mV or 3 mV past the lower threshold, whatever the integrators' levels. On the schematics the
-   figures are 5.52, 7.16, 7.44 and 4.44 ns. The wiring on the summing nodes and outputs costs the rest.
-4. The schematic read 0.818 mV with the same seeds (the check of commit bf79a2b), and 0.684 mV after note 9.
-5. The drawn g is about 33% high: the extraction puts 1.69 and 2.58 fF of wiring in parallel with the 5.7 fF Cg
+   figures are 5.50, 7.00, 7.42 and 4.42 ns (signoff sim on commit f023c31). The wiring on the summing nodes and
+   outputs costs the rest.
+5. The schematic reads 0.684 mV with the same seeds (signoff sim on commit f023c31), and read 0.818 mV before
+   OTA1's pair was widened by half.
+6. The drawn g is about 33% high: the extraction puts 1.69 and 2.58 fF of wiring in parallel with the 5.7 fF Cg
    on each side.
-6. int1_track is a 16-sample copy of in_track at 9 MHz in `signoff/core.toml`, on Magic's own netlists. On the
-   schematics in_track reads 85.4, 83.6, 84.1 and 81.7 dB (signoff sim on commit 730e73a).
-7. sw_ron simulates bsw and bsw4 alone, from their schematics, with bsw4's wiring as layout/core.py draws it
-   added as capacitors. The in_track and sw_ron crossings of commit
-   730e73a, whose switches the present commit keeps, are in `doc/crossings.md` (83.5 to 92.0 dB, bottom plate
-   no lower than -0.167 V).
-8. The model bench of the same check. The worst case is the dead zone narrowed by three sigma at tt, ss_hot and
-   ff_cold and widened at ss_cold. `make sndr` on the same parameters (65536 samples) reads 59.99, 59.78, 59.19 and
-   59.42 dB. See the behavioural model below.
-9. OTA1 was changed after the check of 44e6a2b: its CMFB is refreshed to a replica of the control voltage at
-   balance, with 160 fF sampling capacitors, 94 fF cc and 4/2 um gates on ctl, and its pair is 1.5 times wider.
-   These rows come from signoff sim on commit f023c31 with OTA1 and int1 redrawn by `make layout netlists`,
-   which passed DRC and LVS. The phase margins and ota1_gain are schematic figures (the extraction adds
-   capacitance only, so the DC gain is the same as drawn). On the schematics int1_settle reads 5.50, 7.00, 7.42
-   and 4.42 ns, ota1_cm 16.0, 10.8, 6.1 and 26.4 mV, and in_track at ss_cold and ff_cold 73.3 and 81.6 dB with
-   ota1_cm_track 9.5 and 20.8 mV. ota1_gain holds the outputs at VCM - 30 mV, VCM and VCM + 30 mV, and at ss_hot
-   reads 58.1, 55.7 and 51.9 dB there. The other rows of this table that contain OTA1 (tm_mean, typ_sndr, power,
-   res_ring and the model's rows) have not been rerun on it.
+7. int1_track is a 16-sample copy of in_track at 9 MHz in `signoff/core.toml`, on Magic's own netlists, which
+   carry no well junction. On the schematics in_track reads 85.1, 83.0, 84.6 and 82.6 dB with the new bsw4
+   (signoff sim on commit 4d06e90), and 73.3 dB at ss_cold with the new OTA1 as well (commit f023c31).
+8. sw_ron simulates bsw and bsw4 alone, from their schematics, with bsw4's wiring as layout/core.py draws it
+   added as capacitors. Its least boosted gate-to-plate voltage reads 1.023, 0.919, 0.923 and 1.120 V for bsw4
+   and 0.980, 0.886, 0.883 and 1.070 V for bsw, and bsw4's gate falls within 0.26, 0.36, 0.38 and 0.20 ns of
+   the turn-off.
+9. The model bench of the same check. `make sndr` on the parameters of the check of 44e6a2b (65536 samples) read
+   59.99, 59.78, 59.19 and 59.42 dB. See the behavioural model below.
+
+The switch on-resistances printed by sw_ron at tt, ss_cold, ss_hot and ff_cold (commit 730e73a) are 0.56, 0.88,
 
 The switch on-resistances printed by sw_ron at tt, ss_cold, ss_hot and ff_cold (commit 730e73a) are 0.56, 0.88,
 0.88 and 0.42 kohm for the input switch (bsw4), 0.61, 0.98, 0.96 and 0.45 kohm for the summer's input switch, and
@@ -306,6 +306,9 @@ cycle (374 accepted time points, 3.6 Newton iterations each, 30% of points rejec
 points, 4.0 iterations each, 25% rejected). Device evaluation is 86% of the time. About 130 of the 179 points lie
 within 2.6 ns after the two clock edges, and most of the rest are set by the 0.5 ns step limit. typ at tt now takes
 about 43.1 CPU-minutes, with the kit load, on a machine shared with other runs, and runs in the main configuration.
+In the check of commit 6fb8e3c it started first and ran 69 minutes of wall time (06:50 to 07:59) beside the other
+runs, which kept all 8 cores busy for its first 40 minutes; the deck now prints ngspice's `rusage` of its run, so
+the check's log gives its CPU time and time points.
 `make check` gives that configuration 6 of the 8 cores and the drawn-cell configuration 2, so that typ keeps a core
 to itself. Note that tm's command starts seven ngspice processes at a corner while signoff counts it as one run.
 
@@ -326,7 +329,8 @@ Magic's netlists list every finger as a transistor, 341 in OTA1 and 228 in int1,
 bench. `layout/merge.py` folds the fingers of each device back into one instance with m set to their count, so
 the drawn cells cost about what their schematics do, plus their wiring capacitors. The check of commit 44e6a2b on a
 clean clone (`.ci/run`, both configurations side by side, with the model bench and tm's block runs) took 35 minutes
-on 8 cores, with no other simulation running. Earlier checks took 67 minutes for commit 948632f and 70 minutes for commit
+on 8 cores, with no other simulation running. The check of commit 6fb8e3c, with typ in it, took 73 minutes (06:49 to 08:02), of
+which typ set 69. Earlier checks took 67 minutes for commit 948632f and 70 minutes for commit
 bf79a2b; what the machine carried beside them is not recorded, and the difference was not investigated.
 
 ## References
