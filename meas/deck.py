@@ -31,18 +31,15 @@ def build(deck, parameters):
 
 
 def run_all(jobs):
-    """Run each (folder, deck text) in its own ngspice process, all at once, and fail on any failed run."""
-    processes = []
+    """Run each (folder, deck text) in its own ngspice process, one after another, so that a run of signoff
+    holds one core (signoff's -j counts it as one), and fail on any failed run."""
+    failures = []
     for folder, text in jobs:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "run.sp").write_text(text)
-        log = open(folder / "run.log", "w")
-        processes.append((folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
-                                                         stdout=log, stderr=subprocess.STDOUT)))
-    failures = []
-    for folder, log, process in processes:
-        code = process.wait()
-        log.close()
+        with open(folder / "run.log", "w") as log:
+            code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT).returncode
         text = (folder / "run.log").read_text(errors="replace")
         if code != 0 or FAILURE.search(text):
             failures.append(folder.name)

@@ -79,7 +79,7 @@ NAMES = {(0, 0): "zero", (0, 1): "plus", (1, 0): "minus"}
 
 
 def main():
-    # the three fractions run as three processes at once, one test each, beside the model's block runs
+    # the three fractions run one after another, one test each, then the model's block runs
     folder = record.run_folder()
     jobs = [(folder / name, deck.build("bench/tm.spice", {"selhigh": code[0], "sellow": code[1]}))
             for code, name in NAMES.items()]

@@ -307,15 +307,17 @@ points, 4.0 iterations each, 25% rejected). Device evaluation is 86% of the time
 within 2.6 ns after the two clock edges, and most of the rest are set by the 0.5 ns step limit. typ at tt now takes
 about 43.1 CPU-minutes, with the kit load, on a machine shared with other runs, and runs in the main configuration.
 In the check of commit 6fb8e3c it started first and ran 69 minutes of wall time (06:50 to 07:59) beside the other
-runs, which kept all 8 cores busy for its first 40 minutes; the deck now prints ngspice's `rusage` of its run, so
+runs, which held more processes than cores until 07:13 and ended by 07:37; the deck now prints ngspice's `rusage` of its run, so
 the check's log gives its CPU time and time points.
 `make check` gives that configuration 6 of the 8 cores and the drawn-cell configuration 2, so that typ keeps a core
-to itself. Note that tm's command starts seven ngspice processes at a corner while signoff counts it as one run.
+to itself. tm's command used to start its seven ngspice processes at a corner at once, while signoff counts it
+as one run, so the check of 6fb8e3c held about 20 processes on 8 cores for its first 23 minutes; tm and the model
+bench now run their decks one after another, so each run of signoff holds one core.
 
 | bench | CPU at one corner |
 |---|---|
 | typ | 43.1 min at xtrtol 7 (1093 cycles, drawn cells, commit dc495d0); 65 min at trtol 1 before |
-| tm | 5 to 6 min for each of its three parallel processes at xtrtol 7 (over 25 min at trtol 1), and the model's block runs |
+| tm | 5 to 6 min for each of its three fractions at xtrtol 7 (over 25 min at trtol 1), one after another, and the model's block runs |
 | in_track | 15 to 17 min with the drawn cells, its step held to 0.1 ns |
 | res_ring | about 10 min |
 | int1_settle | about 6 min (two cases) |
