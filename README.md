@@ -53,11 +53,10 @@ int1 are simulated as drawn, from their extracted netlists (capacitance only, wi
 schematic added), in every bench of both configurations. The other blocks are schematics of sg13_lv transistors
 with the kit's resistors and capacitors, so signoff's own table marks the rows of `signoff/runreso.toml` that hold
 them as schematic (a 'tool:' row on the pending list). The model's rows take their parameters from block runs on
-the same cells. The figures come from `.ci/run` in a clean clone of commit 6fb8e3c (both configurations side by
-side, typ included, 73 minutes on 8 cores), whose circuits the present commit keeps. That check ended
-SIGNOFF FAIL on one item: the planted fault ota1_unboosted_cascode cannot be shown while ota1_gain misses without
-it, so it is now on the pending list. The
-[datasheet](doc/datasheet.md) gives the figures of the check of commit 44e6a2b, before the repairs of this round.
+the same cells. The figures come from `.ci/run` in a clean clone of commit d0dad6c (both configurations side by
+side, typ included, 48 minutes on 8 cores), whose circuits the present commit keeps, and which ended SIGNOFF OPEN
+for both configurations. The planted fault ota1_unboosted_cascode is on the pending list, because ota1_gain
+misses at ss_hot without it. The [datasheet](doc/datasheet.md) gives the figures of the check of commit 44e6a2b, before the repairs of this round.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | netlist | status |
 |---|---|---|---|---|---|---|---|
@@ -305,10 +304,10 @@ rs rises through a resistor (see the design failures). On a 582-cycle copy of ty
 cycle (374 accepted time points, 3.6 Newton iterations each, 30% of points rejected) and xtrtol 7 took 2.25 s (179
 points, 4.0 iterations each, 25% rejected). Device evaluation is 86% of the time. About 130 of the 179 points lie
 within 2.6 ns after the two clock edges, and most of the rest are set by the 0.5 ns step limit. typ at tt now takes
-about 43.1 CPU-minutes, with the kit load, on a machine shared with other runs, and runs in the main configuration.
-In the check of commit 6fb8e3c it started first and ran 69 minutes of wall time (06:50 to 07:59) beside the other
-runs, which held more processes than cores until 07:13 and ended by 07:37; the deck now prints ngspice's `rusage` of its run, so
-the check's log gives its CPU time and time points.
+2,429 s of transient analysis in the check of commit d0dad6c, 2.22 s a clock cycle over its 1093 cycles, with
+246 accepted time points and 1,003 Newton iterations a cycle (ngspice's `rusage`, printed by the deck). It ran
+from 16:17 to 16:58 there, 41 minutes of wall time, beside the other runs. In the check of commit 6fb8e3c it
+had taken 69 minutes, because more processes than cores ran until 07:13 (see below).
 `make check` gives that configuration 6 of the 8 cores and the drawn-cell configuration 2, so that typ keeps a core
 to itself. tm's command used to start its seven ngspice processes at a corner at once, while signoff counts it
 as one run, so the check of 6fb8e3c held about 20 processes on 8 cores for its first 23 minutes; tm and the model
@@ -316,7 +315,7 @@ bench now run their decks one after another, so each run of signoff holds one co
 
 | bench | CPU at one corner |
 |---|---|
-| typ | 43.1 min at xtrtol 7 (1093 cycles, drawn cells, commit dc495d0); 65 min at trtol 1 before |
+| typ | 40.5 min at xtrtol 7 (1093 cycles, drawn cells, check of commit d0dad6c); 65 min at trtol 1 before |
 | tm | 5 to 6 min for each of its three fractions at xtrtol 7 (over 25 min at trtol 1), one after another, and the model's block runs |
 | in_track | 15 to 17 min with the drawn cells, its step held to 0.1 ns |
 | res_ring | about 10 min |
@@ -332,7 +331,8 @@ bench. `layout/merge.py` folds the fingers of each device back into one instance
 the drawn cells cost about what their schematics do, plus their wiring capacitors. The check of commit 44e6a2b on a
 clean clone (`.ci/run`, both configurations side by side, with the model bench and tm's block runs) took 35 minutes
 on 8 cores, with no other simulation running. The check of commit 6fb8e3c, with typ in it, took 73 minutes (06:49 to 08:02), of
-which typ set 69. Earlier checks took 67 minutes for commit 948632f and 70 minutes for commit
+which typ set 69. With tm and the model bench running their decks one after another, the check of commit d0dad6c
+took 48 minutes (16:16:41 to 17:04:37), with typ ending at 16:58. Earlier checks took 67 minutes for commit 948632f and 70 minutes for commit
 bf79a2b; what the machine carried beside them is not recorded, and the difference was not investigated.
 
 ## References

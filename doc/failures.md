@@ -422,6 +422,13 @@ Each entry is a failure met while designing, with its cause and its fix.
   xtrtol 7 on the circuits of commit d94e07b read 64.63 dB (63.93 dB for the ideal loop) and 1.7586 mW, in 40.8
   CPU-minutes with the kit load (2.24 s a cycle).
 
+- **The check's processes outnumbered its cores.** tm's command started its three fractions and the model's block
+  runs as seven ngspice processes at once at each corner, while signoff counts the command as one run, so the check
+  of commit 6fb8e3c held about 20 processes on 8 cores for its first 23 minutes. typ, which sets the check's time,
+  took 69 minutes of wall time there for about 41 of CPU, and the check took 73 minutes. tm and the model bench
+  now run their decks one after another, so each run of signoff holds one core. The check of commit d0dad6c took
+  48 minutes, with the same figures in every row.
+
 ## Layout
 
 - **Buried-layer width at the well taps.** The ntap1 cell draws its own 1.48 um nBuLay, and the DRC deck also
