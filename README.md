@@ -56,7 +56,7 @@ them as schematic (a 'tool:' row on the pending list). The model's rows take the
 the same cells. The figures come from `.ci/run` in a clean clone of commit d0dad6c (both configurations side by
 side, typ included, 48 minutes on 8 cores), whose circuits the present commit keeps, and which ended SIGNOFF OPEN
 for both configurations. The planted fault ota1_unboosted_cascode is on the pending list, because ota1_gain
-misses at ss_hot without it. The [datasheet](doc/datasheet.md) gives the figures of the check of commit 44e6a2b, before the repairs of this round.
+misses at ss_hot without it. The [datasheet](doc/datasheet.md) gives the figures of the same check and of `make sndr` on its parameters.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | netlist | status |
 |---|---|---|---|---|---|---|---|
@@ -112,8 +112,9 @@ misses at ss_hot without it. The [datasheet](doc/datasheet.md) gives the figures
    added as capacitors. Its least boosted gate-to-plate voltage reads 1.023, 0.919, 0.923 and 1.120 V for bsw4
    and 0.980, 0.886, 0.883 and 1.070 V for bsw, and bsw4's gate falls within 0.26, 0.36, 0.38 and 0.20 ns of
    the turn-off.
-9. The model bench of the same check. `make sndr` on the parameters of the check of 44e6a2b (65536 samples) read
-   59.99, 59.78, 59.19 and 59.42 dB. See the behavioural model below.
+9. The model bench of the same check. `make sndr` on the parameters of that check (65536 samples) read a peak
+   of 59.57, 60.00, 59.22 and 59.53 dB, the worst of the three dead zones, against 61.80 dB for the ideal loop.
+   See the behavioural model below.
 
 The switch on-resistances printed by sw_ron at tt, ss_cold, ss_hot and ff_cold (commit 730e73a) are 0.56, 0.88,
 
