@@ -40,8 +40,8 @@ def run_all(jobs):
         with open(folder / "run.log", "w") as log:
             code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                   stderr=subprocess.STDOUT).returncode
-        text = (folder / "run.log").read_text(errors="replace")
-        if code != 0 or FAILURE.search(text):
+        output = (folder / "run.log").read_text(errors="replace")
+        if code != 0 or FAILURE.search(output):
             failures.append(folder.name)
     if failures:
         raise record.RecordError(f"ngspice failed in {', '.join(failures)}")
