@@ -54,6 +54,13 @@ BENCHES = {
                      "Regeneration is slowest cold at 1.08 V. One run without mismatch, so the thresholds are nominal."),
 }
 
+# a section whose figures come from a circuit that the present one has replaced, with what is known of the present
+# one; written while the section's runs include that commit
+SUPERSEDED = {
+    "ota1_gain": ("88f994b", "These figures come from an OTA1 before the present one and its common-mode window. "
+                  "The present OTA1 misses 55 dB at VCM + 30 mV at ff_hot_lv."),
+}
+
 
 def corners_of(bench):
     slow, fast = BENCHES[bench][0]
@@ -148,8 +155,10 @@ def write_doc(results):
         names = corners_of(bench)
         row = [results.get(f"{bench}/{names[key]}") for key in CROSSINGS]
         runs = sorted({result.get("revision", "unknown") for result in row if result})
+        superseded = SUPERSEDED.get(bench)
+        later = f" {superseded[1]}" if superseded and superseded[0] in runs else ""
         lines += [f"## {bench}", "", f"{reason} Passive crossings: {choice[0]} and {choice[1]}. "
-                  f"Run at commit {' and '.join(runs) or 'none'}.", "",
+                  f"Run at commit {' and '.join(runs) or 'none'}.{later}", "",
                   "| figure | " + " | ".join(f"{CROSSINGS[key]} ({names[key]})" for key in CROSSINGS) + " |",
                   "|---" * (len(CROSSINGS) + 1) + "|"]
         for figure in figures:

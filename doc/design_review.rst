@@ -214,3 +214,8 @@ the circuits, and one met row was judged at an operating point that the circuit 
      - minor
      - The key that signoff labels as extracted gave the same label at twice the CPU, so the merged netlists stay.
      - A 'tool:' row on the pending list. The README's results table names each row's netlist.
+   * - OTA1's gain and int1's settling also miss at 105 C, 1.08 V with typical transistors (the gain with fast
+       too); typical is judged only at 27 C, 1.2 V.
+     - serious
+     - Documented, no circuit change.
+     - Not covered; pending.

@@ -46,3 +46,18 @@ def test_configuration_holds_the_corners_and_benches():
     assert [corner["name"] for corner in config["corner"]] == list(run.CORNERS)
     assert {bench["name"] for bench in config["bench"]} == set(run.BENCHES)
     assert "include" not in config
+
+
+def result(bench, corner, revision):
+    return {"bench": bench, "corner": corner, "revision": revision, "output": f"{bench} {corner}: gain_min_db=57.6\n",
+            "fallback": False, "logged": {}}
+
+
+def test_superseded_section_is_marked_while_its_old_runs_stand(tmp_path, monkeypatch):
+    monkeypatch.setattr(run, "DOC", tmp_path / "crossings.md")
+    old, note = run.SUPERSEDED["ota1_gain"]
+    names = run.corners_of("ota1_gain").values()
+    run.write_doc({f"ota1_gain/{name}": result("ota1_gain", name, old) for name in names})
+    assert f"Run at commit {old}. {note}" in run.DOC.read_text()
+    run.write_doc({f"ota1_gain/{name}": result("ota1_gain", name, "abc1234") for name in names})
+    assert note not in run.DOC.read_text()

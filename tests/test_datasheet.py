@@ -212,7 +212,8 @@ def test_missed_row_printed_as_missed(tmp_path, values):
     lines = {line.split(",")[0].strip("| "): line for line in datasheet.electrical(run, {}).splitlines()[2:]}
     settle = [cell.strip() for cell in lines["int1_settle"].split("|")[1:-1]]
     assert settle[3:7] == ["7.23", "8.61 (missed)", "8.7 (missed)", "6.13"]
-    assert settle[8] == "missed at ss_cold, ss_hot, open in `signoff/pending`"
+    assert settle[8] == ("missed at ss_cold, ss_hot, and at 105 C and 1.08 V with typical transistors, "
+                         "open in `signoff/pending`")
     stretch = lines["int1_settle_stretch"]
     assert "| 6.13 (missed) | schematic | missed at tt, ss_cold, ss_hot, ff_cold, stretch |" in stretch
     typical = [cell.strip() for cell in lines["typ_sndr"].split("|")[1:-1]]
@@ -408,3 +409,12 @@ def test_datasheet_takes_the_record_from_the_check_that_ran_it(project, tmp_path
     assert "make typ" not in text.split("## Performance")[0].split("## Electrical characteristics")[0]
     assert "no `make typ` run folder was found" not in text
     assert "These figures are from the check of commit abc1234." in " ".join(text.split())
+
+
+def test_a_miss_outside_the_corners_is_printed_on_a_met_row(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "OUTSIDE", {"tm_mean": "105 C with typical transistors"})
+    root = tree(tmp_path, "values.csv")
+    run = runs.check_run(runs.config(root / "signoff" / "runreso.toml", root),
+                         root / "build" / "signoff" / "runreso", "check")
+    lines = {line.split(",")[0].strip("| "): line for line in datasheet.electrical(run, {}).splitlines()[2:]}
+    assert "| met at the check's corners, missed at 105 C with typical transistors" in lines["tm_mean"]

@@ -86,6 +86,12 @@ SHORT = {
 CONFIGURATIONS = {"runreso": "Modulator", "core": "Drawn core alone"}
 MODEL_ROWS = ("sndr_model", "sndr_model_stretch", "model_match")
 OPEN = ", open in `signoff/pending`"
+# misses found outside the check's four corners (the design failures, "The documents said that the rest of the
+# range holds"); the check cannot print them, so the status carries them
+OUTSIDE = {
+    "ota1_gain": "105 C with typical and fast transistors",
+    "int1_settle": "105 C and 1.08 V with typical transistors",
+}
 NETLIST_OF_BENCH = {"logic": "RTL", "flow": "routed"}
 
 MODEL_FIGURES = [
@@ -283,6 +289,10 @@ def status_text(row, run, extra):
         missed = [corner for corner in run.config.corners
                   if corner in found and row.margin(runs.worst(row, found[corner])) < 0]
         status = f"missed at {', '.join(missed)}"
+        if row.name in OUTSIDE:
+            status += f", and at {OUTSIDE[row.name]}"
+    elif status == "met" and row.name in OUTSIDE:
+        status = f"met at the check's corners, missed at {OUTSIDE[row.name]}"
     if row.samples:
         status += f", {row.samples} samples"
     if row.name in run.pending and status != "met":

@@ -63,10 +63,10 @@ misses at ss_hot without it. The [datasheet](doc/datasheet.md) gives the figures
 | tm_mean, test-mode mean error (%FS) | 2.0 | 0.78 | 0.78 | 0.78 | 0.78 | extracted | met (note 1) |
 | typ_sndr, SNDR of the typ record (dB) | 54 | 63.09 | | | | extracted | met in the check (note 2) |
 | power, VDD and references (mW) | 2.0 | 1.800 | | | | extracted | met in the check (note 2) |
-| ota1_gain, least gain over 0.6 Vpp at 1.08 V and VCM +- 30 mV (dB) | 55 | 57.9 | 57.5 | 51.9 | 59.5 | extracted | missed at ss_hot, open (note 3) |
+| ota1_gain, least gain over 0.6 Vpp at 1.08 V and VCM +- 30 mV (dB) | 55 | 57.9 | 57.5 | 51.9 | 59.5 | extracted | missed at ss_hot, and at 105 C with typical and fast transistors, open (note 3) |
 | ota1_cm, OTA1's output common mode against VCM, settling bench (mV) | 30 | 15.2 | 12.8 | 3.5 | 25.4 | extracted | met |
 | ota1_cm_track, the same in the tracking bench (mV) | 30 | 13.8 | 13.0 | 3.4 | 23.4 | extracted | met |
-| int1_settle, 0.1% settling, worse of two cases (ns) | 8.0 | 7.65 | 8.45 | 8.68 | 6.94 | extracted | missed at ss_cold and ss_hot, open (note 4) |
+| int1_settle, 0.1% settling, worse of two cases (ns) | 8.0 | 7.65 | 8.45 | 8.68 | 6.94 | extracted | missed at ss_cold, ss_hot, and at 105 C and 1.08 V with typical transistors, open (note 4) |
 | ota1_pm, differential phase margin (deg) | 60 | 70.9 | 72.2 | 71.6 | 69.2 | extracted | met |
 | ota1_cmfb_pm (deg) | 45 | 110.2 | 105.6 | 106.3 | 114.4 | extracted | met |
 | ota1_boost_pm, worse booster loop (deg) | 60 | 73.6 | 76.1 | 74.3 | 74.8 | extracted | met |
@@ -94,8 +94,9 @@ misses at ss_hot without it. The [datasheet](doc/datasheet.md) gives the figures
    little about the 58 dB row, which the model judges over phases and dead zones (note 9).
 3. ota1_gain servos ctl so that the outputs' common mode sits at VCM - 30 mV, VCM and VCM + 30 mV. At ss_hot it
    reads 58.1, 55.7 and 51.9 dB there, on the schematic and as drawn alike (the extraction adds capacitance only).
-   At the top of the swing the PMOS cascode runs out of headroom at 1.08 V. The attempts are on the pending list
-   and in the design failures. The phase margins come from the same check.
+   At the top of the swing the PMOS cascode runs out of headroom at 1.08 V. It also misses at VCM + 30 mV at 105 C
+   and 1.08 V with typical and fast transistors, which the four corners leave out. The attempts are on the pending
+   list and in the design failures. The phase margins come from the same check.
 4. settle_ns counts from the 50% rise of p2 to the last exit from a 0.1% band of the step, with the final value
    read 0.2 ns before the 50% fall of p2. The bench servos the summer's input so that the decision before each
    step sits 25 mV or 3 mV past the lower threshold, whatever the integrators' levels. On the schematics the

@@ -19,7 +19,7 @@ The first two crossings are the same for every bench. For the passive crossings 
 
 ## ota1_gain
 
-The gain is least hot, and the row holds the bench at 1.08 V. Passive crossings: ss_bcs_hot_lv and ff_wcs_hot_lv. Run at commit 88f994b.
+The gain is least hot, and the row holds the bench at 1.08 V. Passive crossings: ss_bcs_hot_lv and ff_wcs_hot_lv. Run at commit 88f994b. These figures come from an OTA1 before the present one and its common-mode window. The present OTA1 misses 55 dB at VCM + 30 mV at ff_hot_lv.
 
 | figure | slow MOS, worst passives, -40 C, 1.32 V (ss_cold_hv) | fast MOS, best passives, 105 C, 1.08 V (ff_hot_lv) | slow MOS, best passives (ss_bcs_hot_lv) | fast MOS, worst passives (ff_wcs_hot_lv) |
 |---|---|---|---|---|

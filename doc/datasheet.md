@@ -109,8 +109,8 @@ that the check could not measure gives signoff's reason.
 |---|---|---|---|---|---|---|---|---|
 | tm_mean, test-mode mean error, worst fraction | at most 2 | %FS | 0.7812 | 0.7812 | 0.7812 | 0.7812 | extracted int1, ota1 | met |
 | typ_sndr, SNDR of the typical record | at least 54 | dB | 63.09 | not run | not run | not run | extracted int1, ota1 | met |
-| ota1_gain, OTA1 least gain over 0.6 Vpp at 1.08 V | at least 55 | dB | 57.86 | 57.47 | 51.89 (missed) | 59.5 | extracted ota1 | missed at ss_hot, open in `signoff/pending` |
-| int1_settle, first integrator 0.1% settling | at most 8 | ns | 7.65 | 8.448 (missed) | 8.675 (missed) | 6.942 | extracted int1, ota1 | missed at ss_cold, ss_hot, open in `signoff/pending` |
+| ota1_gain, OTA1 least gain over 0.6 Vpp at 1.08 V | at least 55 | dB | 57.86 | 57.47 | 51.89 (missed) | 59.5 | extracted ota1 | missed at ss_hot, and at 105 C with typical and fast transistors, open in `signoff/pending` |
+| int1_settle, first integrator 0.1% settling | at most 8 | ns | 7.65 | 8.448 (missed) | 8.675 (missed) | 6.942 | extracted int1, ota1 | missed at ss_cold, ss_hot, and at 105 C and 1.08 V with typical transistors, open in `signoff/pending` |
 | quant_offset_upper, upper threshold offset | sigma at most 12 | mV | 4.698 | not run | not run | not run | schematic | met, 30 samples |
 | quant_offset_lower, lower threshold offset | sigma at most 12 | mV | 4.005 | not run | not run | not run | schematic | met, 30 samples |
 | sndr_model, peak SNDR in 1 MHz | at least 58 | dB | 60.02 | 60.19 | 59.35 | 60.25 | model, with extracted int1, ota1 | met |
@@ -141,7 +141,7 @@ that the check could not measure gives signoff's reason.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | netlist | status |
 |---|---|---|---|---|---|---|---|---|
-| ota1_gain, OTA1 least gain over 0.6 Vpp at 1.08 V | at least 55 | dB | 57.86 | 57.47 | 51.89 (missed) | 59.5 | extracted ota1 | missed at ss_hot, open in `signoff/pending` |
+| ota1_gain, OTA1 least gain over 0.6 Vpp at 1.08 V | at least 55 | dB | 57.86 | 57.47 | 51.89 (missed) | 59.5 | extracted ota1 | missed at ss_hot, and at 105 C with typical and fast transistors, open in `signoff/pending` |
 | int1_track_sndr, drawn int1 tracking SNDR, 9 MHz | at least 70 | dB | 85.01 | 67.46 (missed) | 77.94 | 85.38 | extracted int1, ota1 | missed at ss_cold, open in `signoff/pending` |
 
 ### OTA1 loop gain

@@ -613,3 +613,13 @@ Each entry is a failure met while designing, with its cause and its fix.
 - **The model package hidden in pytest.** The cocotb bench's cycle model (tests/logic/model.py) shadowed the model
   package once pytest collected tests/. tests/conftest.py keeps pytest out of tests/logic, which holds no pytest
   tests.
+
+## Documents
+
+- **The documents said that the rest of the range holds.** The pending list, the README and the datasheet gave
+  OTA1's gain and the first integrator's settling as met away from the slow corners. The check judges typical
+  transistors only at 27 C and 1.2 V, and the crossings page held fast transistors at 105 C and 1.08 V from an OTA1
+  before the present one and its common-mode window, and judged int1_settle on the schematic alone. Extracted and
+  run at 105 C and 1.08 V, OTA1's gain misses at VCM + 30 mV with typical and fast transistors, and the settling
+  misses with typical ones, from the causes given under their rows. The documents now say so; the circuits are
+  unchanged.
