@@ -204,12 +204,17 @@ def test_figures_reads_every_log_and_refuses_text(tmp_path):
 
 # the electrical table
 
-@pytest.mark.parametrize("values", ["values.csv", "values_reversed.csv"])
-def test_missed_row_printed_as_missed(tmp_path, values):
+def electrical_rows(tmp_path, values):
+    """The electrical table of the synthetic check, by row name."""
     root = tree(tmp_path, values)
     run = runs.check_run(runs.config(root / "signoff" / "runreso.toml", root),
                          root / "build" / "signoff" / "runreso", "check")
-    lines = {line.split(",")[0].strip("| "): line for line in datasheet.electrical(run, {}).splitlines()[2:]}
+    return {line.split(",")[0].strip("| "): line for line in datasheet.electrical(run, {}).splitlines()[2:]}
+
+
+@pytest.mark.parametrize("values", ["values.csv", "values_reversed.csv"])
+def test_missed_row_printed_as_missed(tmp_path, values):
+    lines = electrical_rows(tmp_path, values)
     settle = [cell.strip() for cell in lines["int1_settle"].split("|")[1:-1]]
     assert settle[3:7] == ["7.23", "8.61 (missed)", "8.7 (missed)", "6.13"]
     assert settle[8] == ("missed at ss_cold, ss_hot, and at 105 C and 1.08 V with typical transistors, "
@@ -413,8 +418,5 @@ def test_datasheet_takes_the_record_from_the_check_that_ran_it(project, tmp_path
 
 def test_a_miss_outside_the_corners_is_printed_on_a_met_row(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "OUTSIDE", {"tm_mean": "105 C with typical transistors"})
-    root = tree(tmp_path, "values.csv")
-    run = runs.check_run(runs.config(root / "signoff" / "runreso.toml", root),
-                         root / "build" / "signoff" / "runreso", "check")
-    lines = {line.split(",")[0].strip("| "): line for line in datasheet.electrical(run, {}).splitlines()[2:]}
+    lines = electrical_rows(tmp_path, "values.csv")
     assert "| met at the check's corners, missed at 105 C with typical transistors" in lines["tm_mean"]
