@@ -24,6 +24,10 @@ TRACK = 1.2
 TRUNK = 1.5
 DEVICE_GAP = 5.0
 TALL_FINGER = 18.0
+# N+ active further than this from the tap at a device's left end gets a row of substrate ties under it,
+# as every part of it must lie within 20 um of one (LU.b)
+WIDE_NMOS = 18.0
+TIE_PITCH = 10.0
 CAP_GAP = 4.5
 ROW_WIDTH = 180.0
 SIGNAL = r"a[pn]\d|s[pn]|g[pn]|v1[pn]|cg[pn]|vin[pn]|out[pn]|x[pn]|in[pn]"
@@ -202,7 +206,7 @@ class Device:
                 self.top = self.finger + 1.5
         else:
             self.left, self.right = -2.6, self.activ_right + 2.3
-            self.bottom, self.top = -0.8, self.finger + 0.5
+            self.bottom, self.top = (-2.6 if self.activ_right > WIDE_NMOS else -0.8), self.finger + 0.5
         self.width = self.right - self.left
 
     def draw(self, sheet, x, y):
@@ -244,6 +248,14 @@ class Device:
         if self.kind == "nmos":
             taps = [x - 2.0]
             sheet.cell.add(gdstk.Reference(self.taps["ptap1_tap"], (snap(x - 2.0), snap(y))))
+            if self.activ_right > WIDE_NMOS:
+                # a wide device gets ties under its source bus, strapped in metal1 to the one at its end
+                count = int(self.activ_right // TIE_PITCH) + 1
+                step = (self.activ_right - 1.0) / (count - 1)
+                for k in range(count):
+                    sheet.cell.add(gdstk.Reference(self.taps["ptap1_tap"], (snap(x + k * step), snap(y - 2.3))))
+                sheet.vline(1, x - 1.5, y + 0.5, y - 1.8)
+                sheet.hline(1, y - 1.8, x - 1.5, x + self.activ_right - 0.5)
         else:
             taps = [x - 2.0, right + 2.4]
             # tall fingers get taps at their top as well, strapped in metal1 to the lower ones,

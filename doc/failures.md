@@ -436,6 +436,10 @@ Each entry is a failure met while designing, with its cause and its fix.
   Each PMOS well now reaches at least 1 um beyond the taps' nBuLay on every side, so the derived layer covers it.
 - **Latch-up distance in wide PMOS.** A tap at one end of the 30 um tail device left its far fingers more than
   20 um from a well tie (LU.a). Every PMOS has a well tap at each end.
+- **Latch-up distance in wide NMOS.** Each NMOS had one substrate tie, at its left end, so the folding sinks' 57 um
+  of N+ active reached up to 58 um from a tie, against the 20 um of LU.b. The kit's deck passed them, since it
+  flags only active that lies wholly beyond the reach. An NMOS whose active reaches more than 18 um from its end
+  tie has a row of ties under its source bus, about 11 um apart and strapped to that tie in Metal1.
 - **Via pads under the minimum area.** Pads of 0.3 by 0.3 um on lone vias failed the 0.144 um2 area of Metal2 and
   Metal4 (M2.d, M4.d). They are 0.39 by 0.39 um.
 - **Top metal off the 5 nm grid.** The 9.075 um cmim put the top-plate exits on a 2.5 nm centre, and rounding the
