@@ -219,3 +219,9 @@ the circuits, and one met row was judged at an operating point that the circuit 
      - serious
      - Documented, no circuit change.
      - Not covered; pending.
+   * - OTA1's folding sinks had N+ active up to 58 um from a substrate tie, against the 20 um of LU.b. The kit's
+       deck passed them, as it flags only active that lies wholly beyond a tie's reach.
+     - serious
+     - A row of substrate ties under the source bus of every NMOS whose active reaches more than 18 um from its
+       end tie, strapped to that tie in Metal1.
+     - tests/test_layout.py, on both drawn cells.

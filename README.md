@@ -138,8 +138,12 @@ summing nodes, outputs and supplies use the column, which starts next to the cap
 control, reference and DAC bus nets run on short trunks beside their own devices. Shields stand only beside the
 summing nodes, the outputs, the Cs1 and Cg plates, the input and the DAC buses, with a free track between the
 summing nodes and outputs and their shields. OTA1's input pair is common-centroid (ABBA over two rows) with dummies
-at both ends, and its folding sinks are crossed the same way. Cs1 and Ci1 interleave in a four-row cmim array,
-with Cg beside it. `make picture` redraws `doc/core.png` with `layout/picture.py`.
+at both ends, and its folding sinks are crossed the same way. Every PMOS has a well tap at each end and every NMOS
+a substrate tie at its left end; an NMOS whose active reaches more than 18 um from that tie (the folding sinks) has
+a row of ties under its source bus as well, so that no part of a transistor's active lies over 20 um from a tie of its own
+kind. The kit's deck flags only a piece of N+ active that lies wholly beyond a tie's 20 um (LU.b), so
+`tests/test_layout.py` reads the drawn cells against the rule's text, every part within reach. Cs1 and Ci1
+interleave in a four-row cmim array, with Cg beside it. `make picture` redraws `doc/core.png` with `layout/picture.py`.
 
 `signoff/core.toml` checks both cells with KLayout's DRC and netgen's LVS (against the schematics less their well
 diodes, which `make layout` writes to build/nowell), extracts them with Magic (capacitance
@@ -151,10 +155,11 @@ top plates).
 
 | cell | area | size | wiring capacitance |
 |---|---|---|---|
-| ota1 | 89,279 um2 | 248.8 x 358.8 um | 2,792 fF |
-| int1 | 99,630 um2 | 173.3 x 574.9 um | 2,400 fF |
+| ota1 | 111,887 um2 | 269.5 x 415.2 um | 3,403 fF |
+| int1 | 103,096 um2 | 173.3 x 594.9 um | 2,525 fF |
 
-The areas and wiring totals are from the check of commit 948632f. OTA1 as drawn at commit f023c31 measures 269.5 x 411.8 um (layout/core.py), with its wiring not totalled again.
+The areas and wiring totals are from `signoff run signoff/core.toml --only lvs,pex` on commit 64148e1, and the
+sizes from `make layout` there.
 
 ## Test mode
 
