@@ -28,7 +28,9 @@ cpass pass 0 50f
 cfail fail 0 50f
 
 .save v(clk) v(dp) v(dn) v(tm_en) v(tm_sel1) v(tm_sel0) v(xdsm.rst) v(done) v(pass) v(fail)
-.tran 0.25n {tstop} 0 0.5n
+* steps of at most 0.2 ns, so that the summer's reset never rises within one step, where Newton failed at
+* xtrtol 7 with 0.5 ns (see the design failures)
+.tran 0.25n {tstop} 0 0.2n
 
 .control
 * the bridges and the logic make ngspice cut trtol to 1, which doubles the time points, so the default is restored

@@ -307,7 +307,8 @@ the tm runs measure 6.6 s of CPU per cycle at tt (about 390 transistors). Device
 ngspice cuts trtol from 7 to 1 for the XSPICE bridges and the co-simulated logic, which roughly doubles the time
 points, so tm and typ set `xtrtol=7` to restore it. That setting used to stop whole-modulator runs with "Timestep
 too small" where the summer's reset rose from an RC delay. The delay is a chain of long-channel inverters now, and
-rs rises through a resistor (see the design failures). On a 582-cycle copy of typ at tt, trtol 1 took 4.4 s of CPU a
+rs rises through a resistor (see the design failures). tm also holds its step to 0.2 ns, since the -1/2 run at tt
+stopped there again at 0.5 ns once OTA1's drawing changed. On a 582-cycle copy of typ at tt, trtol 1 took 4.4 s of CPU a
 cycle (374 accepted time points, 3.6 Newton iterations each, 30% of points rejected) and xtrtol 7 took 2.25 s (179
 points, 4.0 iterations each, 25% rejected). Device evaluation is 86% of the time. About 130 of the 179 points lie
 within 2.6 ns after the two clock edges, and most of the rest are set by the 0.5 ns step limit. typ at tt now takes
@@ -323,7 +324,7 @@ bench now run their decks one after another, so each run of signoff holds one co
 | bench | CPU at one corner |
 |---|---|
 | typ | 40.5 min at xtrtol 7 (1093 cycles, drawn cells, check of commit d0dad6c); 65 min at trtol 1 before |
-| tm | 5 to 6 min for each of its three fractions at xtrtol 7 (over 25 min at trtol 1), one after another, and the model's block runs |
+| tm | 5 to 6 min for each of its three fractions at xtrtol 7 with 0.5 ns steps (over 25 min at trtol 1), one after another, and the model's block runs; with 0.2 ns steps the -1/2 run at tt took 8.1 min of wall time while up to six other ngspice runs shared the machine |
 | in_track | 15 to 17 min with the drawn cells, its step held to 0.1 ns |
 | res_ring | about 10 min |
 | int1_settle | about 6 min (two cases) |

@@ -428,6 +428,15 @@ Each entry is a failure met while designing, with its cause and its fix.
   took 69 minutes of wall time there for about 41 of CPU, and the check took 73 minutes. tm and the model bench
   now run their decks one after another, so each run of signoff holds one core. The check of commit d0dad6c took
   48 minutes, with the same figures in every row.
+- **tm stopped again where rs rises.** With the substrate ties under OTA1's folding sinks (2.1 fF more wiring on
+  vss), tm's -1/2 run at tt stopped with "Timestep too small" at 1.23472 us, 3.4 ns after the clock fell, at a
+  step of 6.25e-22 s, naming the leakage diode of a bsw4 well, whose top plate sat at VDD. The run stopped at the
+  same time when repeated alone, and also with itl4 = 100 or gmin = 1e-13. Copies with the step held to 0.2 ns,
+  with trtol 1, with reltol 5e-4, with rshunt = 1e13 or with abstol = 1e-11 completed, each with the sum -63.
+  Beside one another on the machine the 0.2 ns copy took 8.1 minutes, reltol 5e-4 9.8 and trtol 1 14. tm holds
+  its step to 0.2 ns, which keeps the reset out of a single step as in the trial of commit 5a37b34 above. Of the
+  three settings that tighten the integration it is the cheapest; rshunt adds a path the circuit lacks and abstol
+  eases a tolerance. typ keeps 0.5 ns, and completed in the same check.
 
 ## Layout
 
