@@ -53,9 +53,9 @@ int1 are simulated as drawn, from their extracted netlists (capacitance only, wi
 schematic added), in every bench of both configurations. The other blocks are schematics of sg13_lv transistors
 with the kit's resistors and capacitors, so signoff's own table marks the rows of `signoff/runreso.toml` that hold
 them as schematic (a 'tool:' row on the pending list). The model's rows take their parameters from block runs on
-the same cells. The figures come from `.ci/run` in a clean clone of commit d0dad6c (both configurations side by
-side, typ included, 48 minutes on 8 cores), whose circuits the present commit keeps, and which ended SIGNOFF OPEN
-for both configurations. The planted fault ota1_unboosted_cascode is on the pending list, because ota1_gain
+the same cells. The figures come from `.ci/run` in a clean clone of commit 7b247d6 (both configurations side by
+side, typ included, 59 minutes on 8 cores), whose circuits and drawing the present commit keeps, and which ended
+SIGNOFF OPEN for both configurations. The planted fault ota1_unboosted_cascode is on the pending list, because ota1_gain
 misses at ss_hot without it. The [datasheet](doc/datasheet.md) gives the figures of the same check and of `make sndr` on its parameters.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | netlist | status |
@@ -75,15 +75,15 @@ misses at ss_hot without it. The [datasheet](doc/datasheet.md) gives the figures
 | ota2_boost_pm, worse booster loop (deg) | 60 | 65.8 | 72.4 | 66.4 | 66.5 | schematic | met |
 | quant_offset_upper, sigma of 30 samples (mV) | 12 | 4.70 | | | | schematic | met, tt only |
 | quant_offset_lower, sigma of 30 samples (mV) | 12 | 4.00 | | | | schematic | met, tt only |
-| ota1_offset, sigma of 30 samples (mV) | 1.0 | 0.703 | | | | extracted | met (note 5) |
+| ota1_offset, sigma of 30 samples (mV) | 1.0 | 0.715 | | | | extracted | met (note 5) |
 | res_ring_f0, resonator zero (kHz) | 550 to 605 | 666.1 | 654.4 | 657.8 | 676.7 | extracted | missed, open (note 6) |
-| res_ring_decay, per cycle (%) | 0.2 | 0.033 | 0.056 | 0.063 | 0.036 | extracted | met |
-| in_track_sndr, sampled input over Nyquist (dB) | 70 | 85.4 | 71.7 | 76.1 | 86.2 | extracted | met (note 7) |
-| int1_track_sndr, drawn int1 (dB) | 70 | 85.0 | 67.5 | 77.9 | 85.4 | extracted | missed at ss_cold, open (note 7) |
+| res_ring_decay, per cycle (%) | 0.2 | 0.033 | 0.056 | 0.063 | 0.035 | extracted | met |
+| in_track_sndr, sampled input over Nyquist (dB) | 70 | 85.4 | 71.6 | 76.1 | 86.7 | extracted | met (note 7) |
+| int1_track_sndr, drawn int1 (dB) | 70 | 85.0 | 67.4 | 77.9 | 85.4 | extracted | missed at ss_cold, open (note 7) |
 | bsw_bottom_min, lowest bootstrap bottom plate (V) | -0.2 | -0.090 | -0.153 | -0.101 | -0.074 | schematic | met (note 8) |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | RTL | met |
 | flow_routed, flow_setup, flow_hold | 0 | 0, 6.19 ns, 0.098 ns | | | | routed | met |
-| sndr_model, peak SNDR, worst of three dead zones (dB) | 58 | 60.02 | 60.19 | 59.35 | 60.25 | model | met (note 9) |
+| sndr_model, peak SNDR, worst of three dead zones (dB) | 58 | 60.02 | 60.19 | 59.37 | 60.25 | model | met (note 9) |
 | model_match, model against transistors in test mode (%FS) | 1.0 | 0 | 0.78 | 0.78 | 0.78 | model | met (note 1) |
 
 1. Sums of 0, +64 and -63 at tt, ss_cold and ss_hot and +1, +64 and -63 at ff_cold, with the logic passing every
@@ -103,7 +103,9 @@ misses at ss_hot without it. The [datasheet](doc/datasheet.md) gives the figures
    figures are 5.50, 7.00, 7.42 and 4.42 ns (signoff sim on commit f023c31). The wiring on the summing nodes and
    outputs costs the rest.
 5. The schematic reads 0.684 mV with the same seeds (signoff sim on commit f023c31), and read 0.818 mV before
-   OTA1's pair was widened by half.
+   OTA1's pair was widened by half. The drawing before the substrate ties under the folding sinks read
+   0.703 mV (check of commit d0dad6c). Magic's netlist lists the devices in an order that follows the drawing,
+   and the ties changed it, which moves the seeded draws between devices and is the likely reason for the change.
 6. The drawn g is about 33% high: the extraction puts 1.69 and 2.58 fF of wiring in parallel with the 5.7 fF Cg
    on each side.
 7. int1_track is a 16-sample copy of in_track at 9 MHz in `signoff/core.toml`, on Magic's own netlists, which
@@ -114,7 +116,7 @@ misses at ss_hot without it. The [datasheet](doc/datasheet.md) gives the figures
    and 0.980, 0.886, 0.883 and 1.070 V for bsw, and bsw4's gate falls within 0.26, 0.36, 0.38 and 0.20 ns of
    the turn-off.
 9. The model bench of the same check. `make sndr` on the parameters of that check (65536 samples) read a peak
-   of 59.57, 60.00, 59.22 and 59.53 dB, the worst of the three dead zones, against 61.80 dB for the ideal loop.
+   of 59.57, 59.86, 59.72 and 59.82 dB, the worst of the three dead zones, against 61.80 dB for the ideal loop.
    See the behavioural model below.
 
 The switch on-resistances printed by sw_ron at tt, ss_cold, ss_hot and ff_cold (commit 730e73a) are 0.56, 0.88,
@@ -139,11 +141,12 @@ control, reference and DAC bus nets run on short trunks beside their own devices
 summing nodes, the outputs, the Cs1 and Cg plates, the input and the DAC buses, with a free track between the
 summing nodes and outputs and their shields. OTA1's input pair is common-centroid (ABBA over two rows) with dummies
 at both ends, and its folding sinks are crossed the same way. Every PMOS has a well tap at each end and every NMOS
-a substrate tie at its left end; an NMOS whose active reaches more than 18 um from that tie (the folding sinks) has
-a row of ties under its source bus as well, so that no part of a transistor's active lies over 20 um from a tie of its own
-kind. The kit's deck flags only a piece of N+ active that lies wholly beyond a tie's 20 um (LU.b), so
+a substrate tie at its left end. An NMOS whose active reaches more than 18 um from that tie (the folding sinks) has
+a row of ties under its source bus as well, so that no part of a transistor's active lies over 20 um from a tie of
+its own kind. The kit's deck flags only a piece of N+ active that lies wholly beyond a tie's 20 um (LU.b), so
 `tests/test_layout.py` reads the drawn cells against the rule's text, every part within reach. Cs1 and Ci1
-interleave in a four-row cmim array, with Cg beside it. `make picture` redraws `doc/core.png` with `layout/picture.py`.
+interleave in a four-row cmim array, with Cg beside it. `make picture` redraws `doc/core.png` with
+`layout/picture.py`.
 
 `signoff/core.toml` checks both cells with KLayout's DRC and netgen's LVS (against the schematics less their well
 diodes, which `make layout` writes to build/nowell), extracts them with Magic (capacitance
@@ -307,8 +310,8 @@ the tm runs measure 6.6 s of CPU per cycle at tt (about 390 transistors). Device
 ngspice cuts trtol from 7 to 1 for the XSPICE bridges and the co-simulated logic, which roughly doubles the time
 points, so tm and typ set `xtrtol=7` to restore it. That setting used to stop whole-modulator runs with "Timestep
 too small" where the summer's reset rose from an RC delay. The delay is a chain of long-channel inverters now, and
-rs rises through a resistor (see the design failures). tm also holds its step to 0.2 ns, since the -1/2 run at tt
-stopped there again at 0.5 ns once OTA1's drawing changed. On a 582-cycle copy of typ at tt, trtol 1 took 4.4 s of CPU a
+rs rises through a resistor, and tm holds its step to 0.2 ns so that rs never rises within one step (see the design
+failures). On a 582-cycle copy of typ at tt, trtol 1 took 4.4 s of CPU a
 cycle (374 accepted time points, 3.6 Newton iterations each, 30% of points rejected) and xtrtol 7 took 2.25 s (179
 points, 4.0 iterations each, 25% rejected). Device evaluation is 86% of the time. About 130 of the 179 points lie
 within 2.6 ns after the two clock edges, and most of the rest are set by the 0.5 ns step limit. typ at tt now takes
@@ -324,7 +327,7 @@ bench now run their decks one after another, so each run of signoff holds one co
 | bench | CPU at one corner |
 |---|---|
 | typ | 40.5 min at xtrtol 7 (1093 cycles, drawn cells, check of commit d0dad6c); 65 min at trtol 1 before |
-| tm | 5 to 6 min for each of its three fractions at xtrtol 7 with 0.5 ns steps (over 25 min at trtol 1), one after another, and the model's block runs; with 0.2 ns steps the -1/2 run at tt took 8.1 min of wall time while up to six other ngspice runs shared the machine |
+| tm | 5.3 to 7.4 min of wall time for each of its three fractions at xtrtol 7 and 0.2 ns steps in the check of commit 7b247d6 (over 25 min at trtol 1), one after another, and the model's block runs |
 | in_track | 15 to 17 min with the drawn cells, its step held to 0.1 ns |
 | res_ring | about 10 min |
 | int1_settle | about 6 min (two cases) |
