@@ -206,7 +206,8 @@ class Device:
                 self.top = self.finger + 1.5
         else:
             self.left, self.right = -2.6, self.activ_right + 2.3
-            self.bottom, self.top = (-2.6 if self.activ_right > WIDE_NMOS else -0.8), self.finger + 0.5
+            self.ties_below = self.activ_right > WIDE_NMOS
+            self.bottom, self.top = (-2.6 if self.ties_below else -0.8), self.finger + 0.5
         self.width = self.right - self.left
 
     def draw(self, sheet, x, y):
@@ -248,7 +249,7 @@ class Device:
         if self.kind == "nmos":
             taps = [x - 2.0]
             sheet.cell.add(gdstk.Reference(self.taps["ptap1_tap"], (snap(x - 2.0), snap(y))))
-            if self.activ_right > WIDE_NMOS:
+            if self.ties_below:
                 # a wide device gets ties under its source bus, strapped in metal1 to the one at its end
                 count = int(self.activ_right // TIE_PITCH) + 1
                 step = (self.activ_right - 1.0) / (count - 1)
